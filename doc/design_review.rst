@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading it and working cases by hand against
+the specification and the kit. A second reading of the plan added three cases (R11 to R13). The
+table keeps each finding with its failing case, the fix and the run that covers it. Where the run
+is not built yet, the item is on the open list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Transparent input latches let the next word's address and data reach the write mux while the
+       old wordline is still high, overwriting half the words of every write pass.
+     - serious
+     - Master-slave input registers in ctrl and iobit, wordline enable from a replica of the
+       decoder path, write enable and column selects inside the wordline pulse, precharge only
+       after the wordline falls.
+     - pattern and pattern_typical, every input changing 0.5 ns after each rising edge. The sweep
+       of the input change time across the cycle (setup and hold at the pins) is not built yet and
+       is on the open list.
+   * - R2
+     - The wake count ended at the launch of the first read, and an address-order checkerboard read
+       lets a refused read or a dead sense enable pass, since isolated dout reads 0000.
+     - serious
+     - The count ends at the edge that captures the first correct word. Consecutive reads expect
+       complementary words, so every checked read moves dout, and a missing measure fails the run.
+     - wake (wake_clocks, wake_data) and the read order of pattern. The copy of the sequencer with
+       one more count step, which must read 5, is on the open list.
+   * - R3
+     - A wake bench priced like a pattern run never reaches the retention rail, because vdda falls
+       only through leakage.
+     - serious
+     - wake starts in retention from its operating point with every storage node set, and prints
+       vdda and vddp at the wake edge.
+     - wake at every corner, against the retention rail that hold prints.
+   * - R4
+     - The operating point leaves symmetric cells metastable (crowbar current, false rail), and
+       d_cosim holds every digital output at 0 through it.
+     - serious
+     - Active-high sequencer outputs whose all-zero vector is retention and reset. Storage nodes
+       are set before the operating point, and a fallback to a transient operating point fails the
+       run.
+     - standby, hold and wake. The standby run without node sets is recorded in the notes.
+   * - R5
+     - A 64-cycle whole-macro run was priced at 8 CPU minutes with no measurement.
+     - serious
+     - Measured first (README, section Simulation time). TSTEP and TMAX are set in every deck.
+     - The measured table and the CPU minutes of each bench in the README.
+   * - R6
+     - ready falls a clock-to-Q after the entry edge while ctrl closes its register after its own
+       clock buffer, so the entry access is launched or dropped by corner.
+     - moderate
+     - ctrl takes ready through a latch that is open while clk is low, so the access registered at
+       the entry edge always completes. Co-simulation delays are 0.2 ns.
+     - wake, second case (a write at the entry edge, read back after a second wake).
+   * - R7
+     - The periphery header charging 5 to 7 pF in under 1 ns draws 60 to 100 mA through the supply
+       inductance.
+     - moderate
+     - Soft-start driver on the periphery header, a 5 mA peak budget.
+     - wake, peak supply current through 1 ohm and 1 nH.
+   * - R8
+     - The write path (driver and mux in series) against a 4-sigma cell's pull-up was never
+       simulated.
+     - moderate
+     - A 50 mV budget on the bitline at the flip, fs, 70 C, 1.5 V. Driver and mux widened, and
+       wen raised ahead of the wordline.
+     - wpath, 256 cells under mismatch written through the real ctrl, rowdec, driver and mux.
+   * - R9
+     - The checkerboard can't see an address line or a data lane, since every bit of a word is
+       equal and words w, w^4 and w^8 hold the same data.
+     - moderate
+     - An own bench with a distinct word at every address, each bit at both polarities.
+     - march at tt. The copy with a3 tied low, which must fail march, is on the open list.
+   * - R10
+     - The kit's skew names are the reverse of its library comment.
+     - moderate
+     - sf (fast n, slow p) is held cold and fs (slow n, fast p) hot.
+     - The crossings run before the corners close, on the open list.
+   * - R11
+     - No bench runs the sense amplifier or the bitline split under mismatch. A sense enable that
+       fires at a 90 mV split against a pair sigma near 36 mV misreads on a few percent of
+       amplifiers while the matched pattern passes.
+     - serious
+     - sense bench: offset sigma from 32 amplifiers under mismatch and the split at sense enable
+       from the weakest cell, with an own row requiring the split to exceed 4 sigma of offset.
+     - sense at every corner, 1.5 V.
+   * - R12
+     - ``.ic`` on the storage nodes holds them through the operating point, so 256 forced nodes set
+       vdda and supply the array leakage, hiding the clamp from standby and wake.
+     - serious
+     - Storage nodes are set with ``.nodeset``, released before the operating point is final, and
+       the run fails when vdda at time zero differs from the clamp's DC level.
+     - standby and wake.
+   * - R13
+     - The data-loss threshold of the model had no defined rail, and no bench measured it.
+     - moderate
+     - Loss is defined on vdda, which the model computes as vdd less the clamp drop in sleep. hold
+       sweeps the rail down and prints the loss voltage and the clamp drop at each corner.
+     - hold (loss_vdda_v, clamp_drop_v). The model is not built yet.

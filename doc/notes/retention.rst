@@ -1,0 +1,113 @@
+Power switch, sequencer and retention
+=====================================
+
+Power switch
+------------
+
+``basram_pswitch`` feeds the periphery rail (vddp) and the array rail (vdda) from vdd. Its
+controls ``periph_on`` and ``array_on`` are active high, and every gate driver is on vdd, so the
+switch is defined whatever vddp and vdda do.
+
+The periphery header has two legs. The trickle leg closes as soon as ``periph_on`` rises, and its
+saturation current sets the inrush while the 5 to 7 pF of the periphery charges. A NAND of
+``periph_on`` and vddp, with a long pull-down so that it trips well above mid-rail, then lets the
+main leg close. The main leg's gate driver pulls down through a weak device and pulls up through
+a strong one, so the header opens gently and shuts fast. The array header has a slow gate driver
+of its own for the same reason. In retention both headers are off, and the diode-connected NMOS
+clamp alone holds vdda at vdd less its gate-source voltage at the array's leakage.
+
+Every PMOS that is off in retention with vdd across it is drawn at 0.18 um. In this kit's models
+the 0.15 um pfet leaks about 250 times more when off (110 pA/um against 0.43 pA/um at tt, 27 C,
+1.8 V), at 19% more on-resistance.
+
+=====================  ==============  =====================================================
+device                 size (um)       reason
+=====================  ==============  =====================================================
+main periphery header  8 x 50 / 0.18   15 ohm at ss, 0 C, 1.5 V against the precharge peak
+trickle header         8 / 0.18        about 2 mA of inrush at ff, vddp settled in 30 ns at ss
+rail sense pull-down   0.42 / 2        trips with vddp about 0.5 V below vdd
+main gate pull-down    0.42 / 0.5      main leg closes over a few ns
+array header           4 x 12 / 0.18   16 cells flipping at once in a write
+array gate pull-down   0.42 / 1        limits the inrush into vdda
+retention clamp        2 / 0.15        sets the retention rail, see below
+=====================  ==============  =====================================================
+
+Sequencer
+---------
+
+``rtl/basram_seq.sv`` keeps its state as the four outputs and a count bit, so every output comes
+straight from a flop and the all-zero state is retention, which is also the reset state. Reset is
+asserted asynchronously and released through a two-flop synchronizer. Each step takes one clock.
+
+===========  =====  =====  ==========  =========  ============================================
+state        ready  iso_n  periph_on   array_on   next (sleep 1 / sleep 0)
+===========  =====  =====  ==========  =========  ============================================
+RETAIN       0      0      0           0          RETAIN / SUPPLY_ON
+SUPPLY_ON    0      0      1           1          PERIPH_OFF / COUNT
+COUNT        0      0      1           1          PERIPH_OFF / ACTIVE
+ACTIVE       1      1      1           1          NOT_READY / ACTIVE
+NOT_READY    0      1      1           1          SUPPLY_ON / READY_COUNT
+READY_COUNT  0      1      1           1          SUPPLY_ON / ACTIVE
+PERIPH_OFF   0      0      0           1          RETAIN / SUPPLY_ON
+===========  =====  =====  ==========  =========  ============================================
+
+Entry runs ACTIVE, NOT_READY, SUPPLY_ON, PERIPH_OFF, RETAIN, and wake runs RETAIN, SUPPLY_ON,
+COUNT, ACTIVE. A wake that starts from any step of the entry still passes a count state before
+ready rises. The Icarus test ``tests/basram_seq_tb.sv`` checks both sequences, every turnaround and
+reset in either state, and fails on any unknown output once reset has been asserted::
+
+    iverilog -g2012 -Wall -o build/rtl/basram_seq_tb.vvp rtl/basram_seq.sv tests/basram_seq_tb.sv
+    vvp -n build/rtl/basram_seq_tb.vvp
+
+The standby and wake benches load the sequencer through d_cosim from
+``build/rtl/basram_seq.vvp``, which is built by ``iverilog -g2012 -o build/rtl/basram_seq.vvp
+rtl/basram_seq.sv``. The input bridges switch at half the supply with 10 ps of delay, d_cosim adds
+0.15 ns and the output bridges ramp in 0.1 ns, so each output moves about 0.2 ns after the clock,
+close to a flop's clock-to-output delay. Each output reaches the macro through 300 ohm.
+
+Retention benches
+-----------------
+
+The benches are typed out by ``scripts/gen_retention.py``. The hold bench holds the power switch
+in retention with the full array of 256 cells on vdda as its load, wordlines and bitlines low as
+the collapsed periphery leaves them. It then takes butterfly curves of 256 half-cell pairs (each
+half its own mismatch draw, wordline low) on the rail that the clamp gave, at 0.8 V, and at each
+rail from 0.6 V down to 0.15 V. The data-loss voltage ``loss_vdda_v`` is the rail at which hold SNM,
+mean less 4 sigma, reaches zero, taken linearly between the swept rails.
+
+The standby bench runs the whole macro in retention for 20 clocks with the sequencer held in
+retention and averages the vdd current over the last 18. The wake bench is described in the
+specification's wake rows. It starts in retention, lowers ``sleep`` 1 ns after an edge, requests
+word 0 (all ones) for six clocks and then the other 15 words in pair order, each pair
+complementary. It then raises ``sleep`` so that the entry edge carries a write of all ones to
+word 1, holds retention for two clocks, wakes again and reads word 1 back. Supplies come through
+1 ohm and 1 nH.
+
+Setting the stored states
+-------------------------
+
+With nominal devices every cell is symmetric, and an operating point taken from zero lands each
+cell on its metastable point. The benches set the states by pinning only the low node of each cell
+at 0 V with ``.ic``. The low node sits within nanovolts of 0 V anyway, so vdda, the high nodes and
+the clamp stay free, and vdda at time zero is the clamp's DC level under the array's leakage. The
+standby post script fails the run if vdda moves more than 0.5 mV over the run (a start 20 mV off
+that level moves it about 1 mV), and every post script fails on a transient fallback of the
+operating point.
+
+Failures met
+------------
+
+``.nodeset`` lost in gmin stepping
+    The first standby and wake decks set all 512 storage nodes with ``.nodeset``. The operating
+    point of the whole macro needed dynamic gmin stepping, which drops the node sets, and all 256
+    cells landed on their metastable points. Standby at tt, 27 C, 1.8 V then read 1302 nA, with
+    vdda at 1.056 V and vddp at 47 mV, against the specification's 200 nA. This is the crowbar
+    current of the array through the clamp. The fix is the low-node ``.ic`` above.
+
+``.nodeset`` in dc sweeps
+    In the hold bench, node sets on the array made every point of the butterfly dc sweeps slow,
+    because ngspice applies them again at each point: 64 cells took 52 s against 5 s without
+    them, and the full array ran for more than ten minutes on one sweep. Continuation from a
+    written state (a dc sweep of the wordline and bitlines down to 0 V) lost the states where
+    Newton failed near the access threshold. The hold bench now pins the low nodes with ``.ic``
+    and takes the retention rail from a 2 ps transient, which the later dc sweeps do not see.

@@ -1,0 +1,44 @@
+Sense amplifier offset and bitline split
+=======================================
+
+Design
+------
+
+The sense amplifier of each column slice is a cross-coupled latch whose nodes are the read mux
+outputs. The PMOS read mux connects the selected bitline pair to the latch after the wordline
+rises and opens again a few stages before ``sae`` fires, so the latch resolves on the charge it
+holds and never drives a bitline. The latch NMOS are 2/0.45 um to keep the offset small against
+the kit's threshold mismatch.
+
+The sense bench measures two things in one transient, under mismatch:
+
+* 32 separately instanced amplifiers are fired every 3.5 ns while a shared differential input
+  ramps from -90 to +90 mV around vdd less 100 mV. The offset of each amplifier is the input
+  at which its decision steps from 0 to 1, placed where the fewest decisions disagree.
+* Two column slices with ctrl and rowdec read eight rows, so 32 cells discharge their bitlines.
+  The split of each pair is taken when ``sae`` crosses half the supply, and on the latch nodes
+  when the read mux shuts.
+
+========================  ======================================================
+figure                    meaning
+========================  ======================================================
+``sa_offset_sigma_mv``    sample sigma of the 32 offsets
+``sa_offset_mean_mv``     mean offset, the systematic part
+``sa_offset_worst_mv``    largest offset magnitude
+``split_min_mv``          least bitline split at ``sae`` over the reads
+``split_over_offset``     ``split_min_mv`` over ``sa_offset_sigma_mv``
+``latch_split_min_mv``    least split on the latch nodes as the mux shuts
+========================  ======================================================
+
+The bitlines hold eight cells, so the selected one is fully discharged well before ``sae`` and
+the bitline split is close to the supply at every corner. The latch sees less, because the
+PMOS mux passes the low bitline only down to about its threshold, and the latch split near
+0.76 V at tt is the figure that bounds the read margin.
+
+Failure met
+-----------
+
+At ss, 0 C the first version of the bench fired ``sae`` for 0.7 ns. Amplifiers whose input was
+within about 6 mV of their offset had not resolved when the decision was sampled, and the
+measurement refused the run. The ``sae`` pulse of the bench is now 1.2 ns, and up to four
+undecided firings per amplifier are left out of the fit. More than four still fail the run.

@@ -1,0 +1,164 @@
+* basram control
+
+* gates, minimum unless the instance says otherwise
+.subckt basram_ctrl_inv a y vddp vss wp=0.6 wn=0.42 l=0.15
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends basram_ctrl_inv
+
+.subckt basram_ctrl_nand2 a b y vddp vss wp=0.6 wn=0.84
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends basram_ctrl_nand2
+
+.subckt basram_ctrl_nand3 a b c y vddp vss wp=0.6 wn=1.2
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends basram_ctrl_nand3
+
+.subckt basram_ctrl_nor2 a b y vddp vss wp=1.2 wn=0.42
+xpa n1 a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b n1 vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends basram_ctrl_nor2
+
+* clocked inverter, on while en is high and en_b low
+.subckt basram_ctrl_cinv a y en en_b vddp vss
+xp1 p1 a vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xp2 y en_b p1 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2 y en n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends basram_ctrl_cinv
+
+* transmission gate
+.subckt basram_ctrl_tg a y en en_b vddp vss w=0.42
+xn a en y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xp a en_b y vddp sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+.ends basram_ctrl_tg
+
+* latch open while the clock is low
+.subckt basram_ctrl_latch d q ckb ckd vddp vss
+xtg d m ckb ckd vddp vss basram_ctrl_tg
+xi m q vddp vss basram_ctrl_inv
+xfb q m ckd ckb vddp vss basram_ctrl_cinv
+.ends basram_ctrl_latch
+
+* master-slave register on the rising edge, q and its complement qn
+* the slave switches on ck and ckb and the master one stage later on ckb and ckd, so at the
+* falling edge the slave is shut before the master opens and new data cannot race through
+.subckt basram_ctrl_dff d q qn ck ckb ckd vddp vss wp=1 wn=0.5
+xtm d m ckb ckd vddp vss basram_ctrl_tg
+xim m mb vddp vss basram_ctrl_inv wp=1.2 wn=0.6
+xfm mb m ckd ckb vddp vss basram_ctrl_cinv
+xts mb qn ck ckb vddp vss basram_ctrl_tg w=0.84
+xis qn q vddp vss basram_ctrl_inv wp={wp} wn={wn}
+xfs q qn ckb ck vddp vss basram_ctrl_cinv
+.ends basram_ctrl_dff
+
+* input buffer, long first stage adds hold margin against inputs that change 0.5 ns after the edge
+.subckt basram_ctrl_ibuf a y vddp vss
+xi1 a a_b vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.35
+xi2 a_b y vddp vss basram_ctrl_inv
+.ends basram_ctrl_ibuf
+
+.subckt basram_ctrl clk ce we a0 a1 a2 a3 ready ra1 ra2 ra3 wl_en pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen sae dclk vddp vss
+
+* clock phases for the registers
+xck1 clk c1 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xck2 c1 ck vddp vss basram_ctrl_inv wp=3 wn=1.5 $ six registers, the latch and the replica
+xck3 ck ckb vddp vss basram_ctrl_inv wp=2 wn=1
+xck4 ckb ckd vddp vss basram_ctrl_inv wp=2 wn=1
+
+* data clock, 16 din registers and the wire across the macro
+xdk1 clk d1 vddp vss basram_ctrl_inv wp=1.5 wn=0.75
+xdk2 d1 dclk vddp vss basram_ctrl_inv wp=6 wn=3 $ about 150 fF in under 0.3 ns, the din registers count on it for hold
+
+* input buffers
+xbce ce ce_i vddp vss basram_ctrl_ibuf
+xbwe we we_i vddp vss basram_ctrl_ibuf
+xba0 a0 a0_i vddp vss basram_ctrl_ibuf
+xba1 a1 a1_i vddp vss basram_ctrl_ibuf
+xba2 a2 a2_i vddp vss basram_ctrl_ibuf
+xba3 a3 a3_i vddp vss basram_ctrl_ibuf
+
+* ready held through the high phase, so the access at the entry edge completes
+xrl ready rdy_b ckb ckd vddp vss basram_ctrl_latch
+xrli rdy_b rdy vddp vss basram_ctrl_inv
+xacc ce_i rdy acc_d vddp vss basram_ctrl_nand2
+
+* registers, acc_n low for an access
+xface acc_d acc_n acc ck ckb ckd vddp vss basram_ctrl_dff
+xfwe we_i we_q we_n ck ckb ckd vddp vss basram_ctrl_dff
+xfa0 a0_i a0_q a0_n ck ckb ckd vddp vss basram_ctrl_dff
+xfa1 a1_i ra1 ra1_n ck ckb ckd vddp vss basram_ctrl_dff
+xfa2 a2_i ra2 ra2_n ck ckb ckd vddp vss basram_ctrl_dff
+xfa3 a3_i ra3 ra3_n ck ckb ckd vddp vss basram_ctrl_dff
+
+* decoder replica: register output, address inverter, row NAND, and two stages of margin
+xrp1 ck rp1 vddp vss basram_ctrl_inv
+xrp2 rp1 rp2 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp3 rp2 rp3 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp4 rp3 rp4 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp5 rp4 rp5 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp6 rp5 rp6 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp7 rp6 vddp vddp rep_n vddp vss basram_ctrl_nand3 wp=0.42 wn=0.84
+
+* wordline enable
+xwe1 rep_n acc_n wle_p vddp vss basram_ctrl_nor2
+xwe2 wle_p wle_b vddp vss basram_ctrl_inv wp=1 wn=0.5
+xwe3 wle_b wl_en vddp vss basram_ctrl_inv wp=3 wn=1.5 $ rowdec enable gate, selects, two chains
+
+* write selects, column decoded from the registers ahead of wl_en to keep their load light
+xwr0 we_n a0_q wr0 vddp vss basram_ctrl_nor2
+xwr1 we_n a0_n wr1 vddp vss basram_ctrl_nor2
+xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2 wp=1.5 wn=2.4
+xws0b ws0_n wsel0 vddp vss basram_ctrl_inv wp=12 wn=6 $ 32 mux gates of 6 um and the wire, about 400 fF
+xws1 wl_en wr1 ws1_n vddp vss basram_ctrl_nand2 wp=1.5 wn=2.4
+xws1b ws1_n wsel1 vddp vss basram_ctrl_inv wp=12 wn=6
+* wen is taken two stages ahead of wl_en, so the driver has the bitline low as the wordline
+* rises and the cell never fights a bitline still on its way down
+xwen wle_p we_q wen_n vddp vss basram_ctrl_nand2
+xwenb wen_n wen vddp vss basram_ctrl_inv wp=2 wn=1
+
+* sense delay chain, six long stages put sae near 2.9 ns after clk at ss, 1.5 V
+xsd1 wl_en sd1 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+xsd2 sd1 sd2 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+xsd3 sd2 sd3 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+xsd4 sd3 sd4 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+xsd5 sd4 sd5 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+xsd6 sd5 sd6 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+
+* read window, closes the mux a few stages before sae fires
+xrw1 wl_en we_n sd3 rw_n vddp vss basram_ctrl_nand3
+xrw2 rw_n rw vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrs0 rw a0_n rs0 vddp vss basram_ctrl_nand2
+xrs0a rs0 rs0_b vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrs0b rs0_b rsel_n0 vddp vss basram_ctrl_inv wp=3 wn=1.5 $ 32 mux gates of 1 um and the wire
+xrs1 rw a0_q rs1 vddp vss basram_ctrl_nand2
+xrs1a rs1 rs1_b vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrs1b rs1_b rsel_n1 vddp vss basram_ctrl_inv wp=3 wn=1.5
+
+* sense enable, reads only, falls straight with wl_en
+xse1 sd6 wl_en we_n se1 vddp vss basram_ctrl_nand3
+xse2 se1 se2 vddp vss basram_ctrl_inv wp=0.6 wn=0.42
+xse3 se2 se3 vddp vss basram_ctrl_inv wp=1.5 wn=0.75
+xse4 se3 sae vddp vss basram_ctrl_inv wp=5 wn=2.5 $ 16 tails and 32 iobit gates, a fast edge fires every slice together
+
+* precharge once the wordline, selects and sae are down, off at the rising edge
+* long stages delay the start about 1 ns past wl_en
+xpq1 wl_en pq1 vddp vss basram_ctrl_inv l=0.35
+xpq2 pq1 pq2 vddp vss basram_ctrl_inv l=0.35
+xpq3 pq2 pq3 vddp vss basram_ctrl_inv l=0.35
+xpq4 pq3 pq4 vddp vss basram_ctrl_inv l=0.35
+xpq5 pq4 pq5 vddp vss basram_ctrl_inv l=0.35
+xpr1 ckb pq5 pr_n vddp vss basram_ctrl_nand2 wp=1 wn=1
+xpr2 pr_n pr vddp vss basram_ctrl_inv wp=2 wn=1
+xpr3 pr pre_n vddp vss basram_ctrl_inv wp=6 wn=3 $ 144 precharge gates, off within 0.7 ns of the edge
+.ends basram_ctrl
