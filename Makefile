@@ -4,6 +4,8 @@ PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/basram.toml
+# a whole-macro or mismatch run holds about 3 GB, so six at once fit the 24 GB machine
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BENCH ?= pattern
 CORNER ?= tt
 
@@ -24,6 +26,10 @@ $(VENV)/.installed:
 generate: setup
 	$(PYTHON) scripts/gen_top.py
 	$(PYTHON) scripts/gen_pattern.py
+	$(PYTHON) scripts/cellbench.py
+	$(PYTHON) scripts/access_loads.py
+	$(PYTHON) scripts/sense_amps.py
+	$(PYTHON) scripts/wpath_deck.py
 
 check-generated: setup
 	rm -rf build/generated && mkdir -p build/generated
@@ -32,6 +38,15 @@ check-generated: setup
 	cmp spice/basram.spice build/generated/basram.spice
 	cmp benches/pattern.sp build/generated/pattern.sp
 	cmp benches/march.sp build/generated/march.sp
+	$(PYTHON) scripts/cellbench.py build/generated
+	cmp benches/rsnm.sp build/generated/rsnm.sp
+	cmp benches/wm.sp build/generated/wm.sp
+	$(PYTHON) scripts/access_loads.py build/generated/access_loads.spice
+	cmp benches/access_loads.spice build/generated/access_loads.spice
+	$(PYTHON) scripts/sense_amps.py build/generated/sense_amps.spice
+	cmp benches/sense_amps.spice build/generated/sense_amps.spice
+	$(PYTHON) scripts/wpath_deck.py build/generated/wpath.sp
+	cmp benches/wpath.sp build/generated/wpath.sp
 
 # the test command: unit tests, then the whole sign-off
 test: setup check-generated pytest signoff
@@ -40,7 +55,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # the main job: checkerboard and its inverse on the whole macro at tt, 1.5 V
 pattern: setup
@@ -52,6 +67,10 @@ march: setup
 # any bench at one corner while designing: make bench BENCH=rsnm CORNER=ss
 bench: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
+
+# Monte Carlo sizing of the bitcell, about 160 CPU minutes; rewrites doc/vmin.rst and doc/vmin.png
+vmin: setup
+	$(PYTHON) scripts/vmin.py
 
 clean:
 	rm -rf build

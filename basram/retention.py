@@ -11,28 +11,19 @@ import numpy as np
 from basram.snm import butterfly_table
 from basram.stats import DataError, column, load_table, summary
 
-# rails of the data-loss sweep, high to low, in volts
-LOSS_RAILS = (0.6, 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15)
-
+BITS = 16
+WORDS = 16
+MASK = (1 << BITS) - 1
 HOLD_CELLS = 256
 
-# standby: vdda at its DC level moves less than VDDA_DRIFT_V from the window start to the end of
-# the run (20 mV off that level it moves about 1 mV), and less than VDDA_RELEASE_V before it
-STANDBY_EDGES = 20
-STANDBY_FROM_EDGE = 2
-VDDA_DRIFT_V = 0.0005
-VDDA_RELEASE_V = 0.002
-
-# a dout bit is read as a level only within this share of the rail from it
-LEVEL_SHARE = 0.3
+# rails of the data-loss sweep, high to low, in volts
+LOSS_RAILS = (0.6, 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15)
 
 # a resolved cell holds at least this share of its rail across q and qb
 RESOLVED_SHARE = 0.8
 
-
-BITS = 16
-WORDS = 16
-MASK = (1 << BITS) - 1
+# a dout bit is read as a level only within this share of the rail from it
+LEVEL_SHARE = 0.3
 
 # clock and wake schedule of the whole-macro benches, in ns and clock edges
 PERIOD_NS = 20.0
@@ -47,6 +38,13 @@ SECOND_CAPTURE_EDGE = SECOND_WAKE_EDGE + 4
 ENTRY_WORD = 1
 PEAK_WINDOW_EDGES = 2
 SETTLE_SHARE = 0.02
+
+# standby: vdda at its DC level moves less than VDDA_DRIFT_V from the window start to the end of
+# the run (20 mV off that level it moves about 1 mV), and less than VDDA_RELEASE_V before it
+STANDBY_EDGES = 20
+STANDBY_FROM_EDGE = 2
+VDDA_DRIFT_V = 0.0005
+VDDA_RELEASE_V = 0.002
 
 
 def edge_ns(edge):
@@ -279,15 +277,21 @@ def wake(folder, vdd):
     second_clocks = first_capture(trace, SECOND_WAKE_EDGE, written, vdd)
     entry_errors = wrong_bits(trace, SECOND_CAPTURE_EDGE, written, vdd)
 
-    peak = 0.0
+    # the headers open in the first half clock; the first precharge of the bitlines that
+    # retention left low comes at the falling edge and is taken apart
+    header_peak = wake_peak = 0.0
     for edge in (WAKE_EDGE, SECOND_WAKE_EDGE):
-        _, current = trace.window("i(vsupply)", edge_ns(edge) * 1e-9, edge_ns(edge + PEAK_WINDOW_EDGES) * 1e-9)
-        peak = max(peak, float(np.max(-current)))
+        start = edge_ns(edge) * 1e-9
+        _, current = trace.window("i(vsupply)", start, start + PERIOD_NS / 2 * 1e-9)
+        header_peak = max(header_peak, float(np.max(-current)))
+        _, current = trace.window("i(vsupply)", start, edge_ns(edge + PEAK_WINDOW_EDGES) * 1e-9)
+        wake_peak = max(wake_peak, float(np.max(-current)))
 
     seconds = edge_ns(WAKE_EDGE) * 1e-9
     return {"clocks": clocks, "errors": errors + entry_errors, "entry_errors": entry_errors,
             "second_clocks": second_clocks, "vdda_wake_v": trace.at("xmac.vdda", seconds),
-            "vddp_wake_v": trace.at("xmac.vddp", seconds), "peak_ma": peak * 1e3,
+            "vddp_wake_v": trace.at("xmac.vddp", seconds), "peak_ma": header_peak * 1e3,
+            "wake_peak_ma": wake_peak * 1e3,
             "vddp_settle_ns": settle_time(trace, vdd, WAKE_EDGE)}
 
 

@@ -33,9 +33,9 @@ def _curve(inputs, outputs, name):
 def lobes(in_a, out_a, in_b, out_b, rail=None):
     """Side of the largest square in each lobe, in volts, upper-left lobe first.
 
-    A lobe that has closed gives a negative side (the least x distance between the curves, with
-    its sign), so the figure stays continuous through the loss of bistability. A sweep that does
-    not reach both rails (rail given) or does not cover the other curve's output range fails.
+    A lobe that has closed gives zero or a negative side (the least x distance between the curves,
+    with its sign), so a cell that lost bistability never reads as a pass. A sweep that does not
+    reach both rails (rail given) or does not cover the other curve's output range fails.
     """
     x_a, y_a = _curve(in_a, out_a, "A")
     x_b, y_b = _curve(in_b, out_b, "B")

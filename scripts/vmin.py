@@ -93,6 +93,7 @@ def deck(sizes, corner, part):
     else:
         lines += cellbench.write_array(CELLS, WRITE_RATE)
         names = "rail " + " ".join(f"bl{index}" for index in range(CELLS)) + " " + cellbench.storage_nodes(CELLS)
+    lines += cellbench.save(names)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for supply in SUPPLIES:
         lines += [f"alterparam vdd={supply}", "reset"]
@@ -269,7 +270,10 @@ def report(results, cpu_seconds):
                        f" / {sum(p['flips'] for p in points)}")
         rows.append(row)
     lines += _table(["supply (V)"] + names, rows)
-    lines += [".. image:: vmin.png", "   :alt: worst-corner read SNM and write margin against supply", ""]
+    lines += ["The plot shows the same worst-corner figures. The dashed line is the specification's limit and",
+              "the dotted line the design budget.",
+              "",
+              ".. image:: vmin.png", "   :alt: worst-corner read SNM and write margin against supply", ""]
 
     lines += ["Results at 1.5 V",
               "----------------",

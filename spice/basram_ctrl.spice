@@ -101,14 +101,16 @@ xfa1 a1_i ra1 ra1_n ck ckb ckd vddp vss basram_ctrl_dff
 xfa2 a2_i ra2 ra2_n ck ckb ckd vddp vss basram_ctrl_dff
 xfa3 a3_i ra3 ra3_n ck ckb ckd vddp vss basram_ctrl_dff
 
-* decoder replica: register output, address inverter, row NAND, and two stages of margin
+* decoder replica: register output, address inverter, row NAND, and four stages of margin
 xrp1 ck rp1 vddp vss basram_ctrl_inv
 xrp2 rp1 rp2 vddp vss basram_ctrl_inv wp=1 wn=0.5
 xrp3 rp2 rp3 vddp vss basram_ctrl_inv wp=1 wn=0.5
 xrp4 rp3 rp4 vddp vss basram_ctrl_inv wp=1 wn=0.5
 xrp5 rp4 rp5 vddp vss basram_ctrl_inv wp=1 wn=0.5
 xrp6 rp5 rp6 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp7 rp6 vddp vddp rep_n vddp vss basram_ctrl_nand3 wp=0.42 wn=0.84
+xrp7 rp6 rp7 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp8 rp7 rp8 vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrp9 rp8 vddp vddp rep_n vddp vss basram_ctrl_nand3 wp=0.42 wn=0.84
 
 * wordline enable
 xwe1 rep_n acc_n wle_p vddp vss basram_ctrl_nor2
@@ -127,13 +129,13 @@ xws1b ws1_n wsel1 vddp vss basram_ctrl_inv wp=12 wn=6
 xwen wle_p we_q wen_n vddp vss basram_ctrl_nand2
 xwenb wen_n wen vddp vss basram_ctrl_inv wp=2 wn=1
 
-* sense delay chain, six long stages put sae near 2.9 ns after clk at ss, 1.5 V
-xsd1 wl_en sd1 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
-xsd2 sd1 sd2 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
-xsd3 sd2 sd3 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
-xsd4 sd3 sd4 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
-xsd5 sd4 sd5 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
-xsd6 sd5 sd6 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.45
+* sense delay chain, six long stages put sae at 3.0 ns after clk at ss, 1.5 V
+xsd1 wl_en sd1 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
+xsd2 sd1 sd2 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
+xsd3 sd2 sd3 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
+xsd4 sd3 sd4 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
+xsd5 sd4 sd5 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
+xsd6 sd5 sd6 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
 
 * read window, closes the mux a few stages before sae fires
 xrw1 wl_en we_n sd3 rw_n vddp vss basram_ctrl_nand3

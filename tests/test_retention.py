@@ -144,7 +144,7 @@ from basram.retention import (ENTRY_WORD, MASK, SECOND_WAKE_EDGE, WAKE_EDGE, edg
 VDD = 1.8
 
 
-def wake_table(path, capture_delay=4, swap=None, peak=3e-3, settle_ns=12.0):
+def wake_table(path, capture_delay=4, swap=None, peak=(3e-3, 3e-3), settle_ns=12.0):
     """A wake.dat whose dout follows the schedule, each read showing up capture_delay edges after the wake."""
     time = np.arange(0.0, edge_ns(SECOND_WAKE_EDGE + 6), 0.05) * 1e-9
     words = np.zeros(time.size, dtype=int)
@@ -167,12 +167,13 @@ def wake_table(path, capture_delay=4, swap=None, peak=3e-3, settle_ns=12.0):
     periph_on = np.zeros(time.size)
     vddp = np.zeros(time.size)
     current = np.full(time.size, -1e-4)
-    for edge in (WAKE_EDGE, SECOND_WAKE_EDGE):
+    for edge, height in zip((WAKE_EDGE, SECOND_WAKE_EDGE), peak):
         on = (edge_ns(edge) + 0.2) * 1e-9
         periph_on[time >= on] = VDD
         ramp = np.clip((time - on) / (settle_ns * 1e-9), 0, 1)
         vddp = np.where(time >= on, VDD * (0.97 * ramp + 0.03 * (ramp >= 1)), vddp)
-        current[np.argmin(np.abs(time - on - 2e-9))] = -peak
+        current[np.argmin(np.abs(time - on - 2e-9))] = -height
+        current[np.argmin(np.abs(time - on - 12e-9))] = -5e-3
     columns["v(xmac.vdda)"] = np.full(time.size, 1.3)
     columns["v(xmac.vddp)"] = vddp
     columns["v(periph_on)"] = periph_on
@@ -191,8 +192,14 @@ def test_wake_of_the_design(tmp_path):
     assert figures["second_clocks"] == 4
     assert figures["errors"] == 0
     assert figures["peak_ma"] == pytest.approx(3.0)
+    assert figures["wake_peak_ma"] == pytest.approx(5.0)
     assert figures["vddp_settle_ns"] == pytest.approx(12.0, abs=0.1)
     assert figures["vdda_wake_v"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("peak", [(2e-3, 4e-3), (4e-3, 2e-3)])
+def test_header_peak_of_either_wake(tmp_path, peak):
+    assert wake(wake_table(tmp_path / "run", peak=peak), VDD)["peak_ma"] == pytest.approx(4.0)
 
 
 def test_one_more_count_reads_five(tmp_path):
@@ -270,3 +277,18 @@ def test_standby_without_table_fails(tmp_path):
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     with pytest.raises(DataError):
         standby(tmp_path)
+
+
+# schedule and pattern
+
+def test_words_are_distinct_and_pairs_complementary():
+    values = [word_value(word) for word in range(16)]
+    assert len(set(values)) == 16
+    assert values[0] == MASK
+    assert all(values[word] ^ values[word + 1] == MASK for word in range(0, 16, 2))
+
+
+def test_every_word_is_read_once_after_word_zero():
+    reads = wake_reads()
+    assert [word for _, word in reads[6:]] == list(range(1, 16))
+    assert [edge for edge, _ in reads] == list(range(WAKE_EDGE, WAKE_EDGE + 21))

@@ -23,3 +23,12 @@ With .nodeset lines for the storage nodes of the read-disturb cells, the butterf
 same deck ran about eight times slower, because ngspice applies the node sets again at every sweep
 point. The rsnm bench therefore sets the cell states with .ic only, which acts on the transient
 alone, and its post script fails any cell whose nodes start less than half the rail apart.
+
+Memory of the 256-cell decks
+----------------------------
+
+An rsnm run holds about 3.6 GB. One run at sf was ended by the kernel's out-of-memory killer while
+other simulations shared the machine. Both cell benches now save only the vectors that they write,
+which did not lower the footprint measurably, so most of it belongs to the 4,400 device instances
+themselves. Runs of rsnm must be scheduled with that memory in mind. A wm run has about a third
+of the devices.

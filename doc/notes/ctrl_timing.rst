@@ -16,12 +16,12 @@ The order at the rising edge, taken from the access testbench at ss, 0 C, 1.5 V
 =====================================  ==========
 event                                  time (ns)
 =====================================  ==========
-``pre_n`` high, precharge off          0.69
 ``we_q`` and ``a0_q`` settled          0.6
-``wl_en`` high                         0.94
-``wen`` high                           1.02
-``wsel0`` or ``wsel1`` high            1.23
-selected wordline at half supply       1.5
+``pre_n`` high, precharge off          0.69
+``wl_en`` high                         1.05
+``wen`` high                           1.12
+``wsel0`` or ``wsel1`` high            1.35
+selected wordline at half supply       1.62
 =====================================  ==========
 
 At the falling edge ``wen``, the selects and the wordline fall in that order, and ``pre_n``
@@ -41,6 +41,8 @@ Fix
 
 The slave transmission gate and master inverter of the registers were widened, the column
 decode of a write (``wr0``, ``wr1``) is now formed from the registers by small NOR gates ahead
-of ``wl_en``, so the registers see light loads, and the replica has two more inverters. The
-clock to wordline delay grew by 0.1 ns to 1.5 ns at ss, 1.5 V, and no pulse is left on ``wen``
-or the selects.
+of ``wl_en``, so the registers see light loads, and the replica has four more inverters. The
+clock to wordline delay grew by 0.2 ns to 1.62 ns at ss, 1.5 V, and the sense delay chain was
+shortened to keep ``sae`` at 3.0 ns. No pulse is left on ``wen`` or the selects. The tightest
+case is ff, 70 C, 1.95 V, where the write enable register settles 0.14 ns before the NOR stage
+rises and ``wr0`` and ``wr1`` settle 0.2 ns before ``wl_en``.

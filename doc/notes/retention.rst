@@ -24,8 +24,8 @@ the 0.15 um pfet leaks about 250 times more when off (110 pA/um against 0.43 pA/
 device                 size (um)       reason
 =====================  ==============  =====================================================
 main periphery header  8 x 50 / 0.18   15 ohm at ss, 0 C, 1.5 V against the precharge peak
-trickle header         8 / 0.18        about 2 mA of inrush at ff, vddp settled in 30 ns at ss
-rail sense pull-down   0.42 / 2        trips with vddp about 0.5 V below vdd
+trickle header         8 / 0.18        1.7 mA of saturation current at ff, vddp settled in 30 ns at ss
+rail sense pull-down   0.42 / 2        puts the trip point well above mid-rail
 main gate pull-down    0.42 / 0.5      main leg closes over a few ns
 array header           4 x 12 / 0.18   16 cells flipping at once in a write
 array gate pull-down   0.42 / 1        limits the inrush into vdda
@@ -72,16 +72,20 @@ The benches are typed out by ``scripts/gen_retention.py``. The hold bench holds 
 in retention with the full array of 256 cells on vdda as its load, wordlines and bitlines low as
 the collapsed periphery leaves them. It then takes butterfly curves of 256 half-cell pairs (each
 half its own mismatch draw, wordline low) on the rail that the clamp gave, at 0.8 V, and at each
-rail from 0.6 V down to 0.15 V. The data-loss voltage ``loss_vdda_v`` is the rail at which hold SNM,
-mean less 4 sigma, reaches zero, taken linearly between the swept rails.
+rail from 0.6 V down to 0.15 V. The data-loss voltage ``loss_vdda_v`` is the highest rail at which
+hold SNM, mean less 4 sigma, reaches zero, taken linearly between the swept rails.
 
 The standby bench runs the whole macro in retention for 20 clocks with the sequencer held in
-retention and averages the vdd current over the last 18. The wake bench is described in the
-specification's wake rows. It starts in retention, lowers ``sleep`` 1 ns after an edge, requests
+retention and averages the vdd current over the last 18. The wake bench starts in retention,
+lowers ``sleep`` 1 ns after an edge, requests
 word 0 (all ones) for six clocks and then the other 15 words in pair order, each pair
 complementary. It then raises ``sleep`` so that the entry edge carries a write of all ones to
 word 1, holds retention for two clocks, wakes again and reads word 1 back. Supplies come through
 1 ohm and 1 nH.
+
+At low rails the access device of the high node leaks into its bitline, which the collapsed
+periphery leaves low, against the long pull-up of the cell. Below about 0.5 V at ss and sf this
+makes hold SNM rise again as the rail falls further, which is why the highest crossing is taken.
 
 Setting the stored states
 -------------------------
@@ -90,9 +94,48 @@ With nominal devices every cell is symmetric, and an operating point taken from 
 cell on its metastable point. The benches set the states by pinning only the low node of each cell
 at 0 V with ``.ic``. The low node sits within nanovolts of 0 V anyway, so vdda, the high nodes and
 the clamp stay free, and vdda at time zero is the clamp's DC level under the array's leakage. The
-standby post script fails the run if vdda moves more than 0.5 mV over the run (a start 20 mV off
-that level moves it about 1 mV), and every post script fails on a transient fallback of the
-operating point.
+standby post script fails the run if vdda moves more than 0.5 mV over the averaging window (a
+start 20 mV off that level moves it about 1 mV), or more than 2 mV as the pinned nodes are
+released. Every post script fails on a transient fallback of the operating point.
+
+Results
+-------
+
+Figures from the schematic, one ``signoff sim signoff/basram.toml BENCH --corner CORNER`` run
+each. The hold bench ran two mismatch samples at every corner, and the table gives the range.
+
+=======  ==============  ==============  ===============  ===============  ==============
+corner   vdda_ret_v      clamp_drop_v    snm_m4s_mv       snm_0v8_m4s_mv   loss_vdda_v
+=======  ==============  ==============  ===============  ===============  ==============
+tt       1.291 to 1.292  0.508 to 0.510  417.4 to 419.7   235.2 to 236.8   0.329 to 0.329
+ss       0.944 to 0.946  0.554 to 0.556  325.9 to 326.2   267.6 to 267.9   0.408 to 0.409
+ff       1.470 to 1.472  0.478 to 0.480  491.5 to 493.2   237.0 to 237.1   0.302 to 0.304
+sf       1.026 to 1.027  0.473 to 0.474  269.2 to 269.6   178.2 to 178.4   0.429 to 0.431
+fs       1.035 to 1.036  0.464 to 0.465  412.6 to 413.3   315.7 to 317.0   0.153 to 0.155
+=======  ==============  ==============  ===============  ===============  ==============
+
+=======  ======  ======  ===========  ===========  =======  ============  ==============
+corner   clocks  errors  vdda_wake_v  vddp_wake_v  peak_ma  wake_peak_ma  vddp_settle_ns
+=======  ======  ======  ===========  ===========  =======  ============  ==============
+tt       4       0       1.291        0.050        1.69     6.28          10.5
+ss       4       0       0.945        0.028        0.93     2.05          11.4
+ff       4       0       1.486        0.144        2.15     8.63          10.3
+sf       4       0       1.028        0.037        0.82     2.49          11.0
+fs       4       0       1.041        0.061        1.04     3.39          11.0
+=======  ======  ======  ===========  ===========  =======  ============  ==============
+
+The second wake read back the word written at the entry edge with no error at every corner, and
+captured it at the fourth edge as well. ``peak_ma`` is the supply current while the headers open,
+in the first half clock after the wake edge. ``wake_peak_ma`` covers the two clocks up to ready
+and is set by the first precharge after wake, at the falling edge, which restores all 64
+bitlines from the low level that retention left. A read cycle at the same corner peaks at 4.8 mA
+(tt) and 6.9 mA (ff) in its own precharge, so this is the periphery's normal peak and not inrush
+through the headers. vdda at the wake edge matches the hold bench's retention rail within 2 mV at
+tt, ss and sf, 6 mV at fs and 15 mV at ff, where the bitlines sit at the collapsed vddp (0.14 V)
+rather than at 0 V and take less leakage from the array.
+
+Standby at tt, 27 C, 1.8 V reads 8.27 nA, with vdda at 1.292 V and vddp at 47 mV. vdda moves
+0.007 mV over the averaging window.
 
 Failures met
 ------------

@@ -1,5 +1,5 @@
 Sense amplifier offset and bitline split
-=======================================
+========================================
 
 Design
 ------
@@ -32,8 +32,23 @@ figure                    meaning
 
 The bitlines hold eight cells, so the selected one is fully discharged well before ``sae`` and
 the bitline split is close to the supply at every corner. The latch sees less, because the
-PMOS mux passes the low bitline only down to about its threshold, and the latch split near
-0.76 V at tt is the figure that bounds the read margin.
+PMOS mux passes the low bitline only down to about its threshold, so the latch split is the
+figure that bounds the read margin.
+
+Results of two mismatch samples at each corner, at the corner's own supply:
+
+================  ======================  ================  ======================
+corner            ``sa_offset_sigma_mv``  ``split_min_mv``  ``latch_split_min_mv``
+================  ======================  ================  ======================
+tt, 27 C, 1.8 V   5.7 and 9.0             1790 and 1793     741 and 744
+ss, 0 C, 1.5 V    5.2 and 8.3             1505 and 1509     495 and 500
+ff, 70 C, 1.95 V  6.2 and 8.9             1927              845 and 855
+fs, 70 C, 1.5 V   5.5 and 8.9             1498 and 1500     589 and 598
+================  ======================  ================  ======================
+
+The worst single offset in these runs was 19 mV. The ramp moves 3 mV between firings, so each
+offset is known to within 1.5 mV. Note that a sigma taken from 32 amplifiers has a standard
+error of about 13%, and one outlier moves it further, so the two samples differ.
 
 Failure met
 -----------
