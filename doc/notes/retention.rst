@@ -29,7 +29,7 @@ rail sense pull-down   0.42 / 2        puts the trip point well above mid-rail
 main gate pull-down    0.42 / 0.5      main leg closes over a few ns
 array header           4 x 12 / 0.18   16 cells flipping at once in a write
 array gate pull-down   0.42 / 1        limits the inrush into vdda
-retention clamp        2 / 0.15        sets the retention rail, see below
+retention clamp        2 / 0.15        drops 0.46 to 0.56 V at the array leakage, rail 0.94 to 1.48 V
 =====================  ==============  =====================================================
 
 Sequencer
@@ -108,8 +108,8 @@ each. The hold bench ran two mismatch samples at every corner, and the table giv
 corner   vdda_ret_v      clamp_drop_v    snm_m4s_mv       snm_0v8_m4s_mv   loss_vdda_v
 =======  ==============  ==============  ===============  ===============  ==============
 tt       1.291 to 1.292  0.508 to 0.510  417.4 to 419.7   235.2 to 236.8   0.329 to 0.329
-ss       0.944 to 0.946  0.554 to 0.556  325.9 to 326.2   267.6 to 267.9   0.408 to 0.409
-ff       1.470 to 1.472  0.478 to 0.480  491.5 to 493.2   237.0 to 237.1   0.302 to 0.304
+ss       0.944 to 0.946  0.554 to 0.556  302.0 to 304.1   246.5 to 247.7   0.419 to 0.420
+ff       1.482 to 1.484  0.466 to 0.468  468.7 to 473.5   223.2 to 225.8   0.307 to 0.311
 sf       1.026 to 1.027  0.473 to 0.474  269.2 to 269.6   178.2 to 178.4   0.429 to 0.431
 fs       1.035 to 1.036  0.464 to 0.465  412.6 to 413.3   315.7 to 317.0   0.153 to 0.155
 =======  ==============  ==============  ===============  ===============  ==============
@@ -117,22 +117,24 @@ fs       1.035 to 1.036  0.464 to 0.465  412.6 to 413.3   315.7 to 317.0   0.153
 =======  ======  ======  ===========  ===========  =======  ============  ==============
 corner   clocks  errors  vdda_wake_v  vddp_wake_v  peak_ma  wake_peak_ma  vddp_settle_ns
 =======  ======  ======  ===========  ===========  =======  ============  ==============
-tt       4       0       1.291        0.050        1.69     6.28          10.5
+tt       4       0       1.292        0.050        1.64     6.31          10.5
 ss       4       0       0.945        0.028        0.93     2.05          11.4
 ff       4       0       1.486        0.144        2.15     8.63          10.3
 sf       4       0       1.028        0.037        0.82     2.49          11.0
 fs       4       0       1.041        0.061        1.04     3.39          11.0
 =======  ======  ======  ===========  ===========  =======  ============  ==============
 
-The second wake read back the word written at the entry edge with no error at every corner, and
-captured it at the fourth edge as well. ``peak_ma`` is the supply current while the headers open,
-in the first half clock after the wake edge. ``wake_peak_ma`` covers the two clocks up to ready
+The wake runs at ss, ff, sf and fs were made before the last changes to the half cell and to
+ctrl, and are to be repeated on the current netlist. The second wake read back the word written
+at the entry edge with no error at every corner, and captured it at the fourth edge as well.
+``peak_ma`` is the supply current while the headers open, in the first half clock after the wake
+edge. ``wake_peak_ma`` covers the two clocks up to ready
 and is set by the first precharge after wake, at the falling edge, which restores all 64
 bitlines from the low level that retention left. A read cycle at the same corner peaks at 4.8 mA
 (tt) and 6.9 mA (ff) in its own precharge, so this is the periphery's normal peak and not inrush
 through the headers. vdda at the wake edge matches the hold bench's retention rail within 2 mV at
-tt, ss and sf, 6 mV at fs and 15 mV at ff, where the bitlines sit at the collapsed vddp (0.14 V)
-rather than at 0 V and take less leakage from the array.
+tt, ss and sf, 4 mV at ff and 6 mV at fs. In the macro the bitlines sit at the collapsed vddp
+(up to 0.14 V at ff) rather than at 0 V, and take a little less leakage from the array.
 
 Standby at tt, 27 C, 1.8 V reads 8.27 nA, with vdda at 1.292 V and vddp at 47 mV. vdda moves
 0.007 mV over the averaging window.

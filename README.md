@@ -1,0 +1,177 @@
+# basram
+
+basram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 with a retention mode, for the
+frame-statistics buffer of an image-sensor chip. Every circuit is hand-written SPICE on the kit's
+nfet_01v8 and pfet_01v8, the sleep and wake sequencer is SystemVerilog, and the bitcell is sized by
+a Monte Carlo sweep of read SNM, write margin and read disturb under the kit's mismatch models.
+The macro runs from 1.5 to 1.95 V and 0 to 70 C on a 50 MHz clock.
+
+The 256 cells are placed as 8 rows of 32 columns. Word w sits on row w[3:1], and its bit b in
+column 2b + w[0], so each output bit has one column slice of two columns, with one sense amplifier
+and one write driver.
+
+```
+ clk ce we addr din                      sleep rst_n
+   |   |  |   |   |                         |    |
+ +-v---v--v---v---v--+   ready, iso_n +-----v----v------+
+ | ctrl (vddp)       |<---------------| basram_seq (SV) |---> ready
+ | input registers,  |                +--+---------+----+
+ | pre_n wl_en sae   |                   |periph_on|array_on
+ +--+------+------+--+            +------v---------v----------+
+    |ra3:1 |pre,sel,wen,sae       | pswitch (vdd)             |
+ +--v----+ |  +-----------------+ | header vdd->vddp, soft    |
+ | rowdec| +->| 16 x colslice   | | header vdd->vdda          |
+ | 3->8, |wl  | 8x2 cells, pre, | | NMOS diode clamp vdd->vdda|
+ | WL drv|--->| mux, WD, SA     | +---------------------------+
+ +-------+    +--------+--------+
+                       | sa_out, sa_outb [15:0]
+              +--------v--------+
+              | 16 x iobit      |---> dout[15:0] (0 while isolated)
+              | din reg, dout   |
+              | latch, iso gate |
+              +-----------------+
+```
+
+## Results
+
+Every figure below comes from the schematic netlists with estimated wire loads, simulated by
+`signoff sim` with the kit's combined models. None is from an extracted layout yet, since the
+column slice is not drawn. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed
+mismatch run, worst of two runs.
+
+| row | specification's limit | worst figure | where | run |
+|---|---|---|---|---|
+| pattern_typical, errors | 0 | 0 | tt, 1.5 V | `make pattern` |
+| read access, clk to dout | 8 ns | 3.80 ns | ss, 1.5 V, 0 C | `make bench BENCH=access CORNER=ss` at 1.5 V |
+| read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | rsnm, every corner, 2 samples |
+| read flips | 0 | 0 | every corner | rsnm |
+| write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | wm, every corner, 2 samples |
+| hold SNM on the retention rail, m-4s | 60 mV | 468.7 mV | ff, 1.95 V, 70 C | hold, 2 samples |
+| wake to first correct read | 6 clocks | 4 clocks, 0 errors | every corner | wake |
+| standby current | 200 nA | 8.3 nA | tt, 1.8 V, 27 C | standby |
+
+Own rows and budgets of the design:
+
+| figure | bound | worst figure | where | run |
+|---|---|---|---|---|
+| march errors (distinct word at every address) | 0 | measured in CI | tt, 1.5 V | march |
+| bitline split over sense amplifier offset sigma | at least 4 | 168 | fs, 1.5 V | sense, 2 samples |
+| write path: cells not written | 0 | 0 | fs, 1.5 V, 70 C | wpath, 256 cells, 2 samples |
+| write path: bitline at the flip | 50 mV | 30.2 mV | fs, 1.5 V, 70 C | wpath |
+| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold |
+| data loss on vdda, m-4s hold SNM reaches 0 | | 0.42 V | ss | hold |
+| peak supply current at wake | 5 mA (budget) | 8.6 mA, missed | ff | wake |
+
+The corners of every run and the whole table of rows are printed by `signoff run` in
+`build/signoff/basram/spec/table.md`. The stretch rows (pattern at 1.4 V, hold SNM at 0.8 V) are
+printed there too and gate nothing.
+
+## Setting up and running
+
+The machine needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and the `signoff`
+command, and Debian's `make` and `python3-venv`. Each of the two commands below makes its own
+Python environment in `build/venv` (numpy, pytest, matplotlib) on first use.
+
+```
+make pattern    # the main job: checkerboard and its inverse on the whole macro at tt, 1.5 V
+make test       # the tests: generated files, pytest, then signoff run on the whole configuration
+```
+
+`signoff` is a tool that the project needs. It is the project's sign-off, and only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list
+in `signoff/pending`, which CI prints on every run. `.ci/run` installs the Debian packages and
+calls `make test`.
+
+Other targets: `make bench BENCH=rsnm CORNER=ss` runs one bench at one corner, `make march`,
+`make vmin` reruns the bitcell's Monte Carlo sweep (about 160 CPU minutes) and rewrites
+`doc/vmin.rst`, and `make generate` types out the generated netlists and decks again.
+
+## Blocks
+
+| cell | file | contents |
+|---|---|---|
+| basram_half | spice/basram_half.spice | one inverter of the cell and its access device: pull-up 0.42/0.5, pull-down 0.64/0.15, access 0.42/0.15 |
+| basram_bitcell | spice/basram_bitcell.spice | two half cells cross-coupled |
+| basram_colslice | spice/basram_colslice.spice | 16 cells, precharge and equalize, PMOS read mux, NMOS write mux, cross-coupled write driver, latch sense amplifier |
+| basram_rowdec | spice/basram_rowdec.spice | static 3-to-8 NAND decoder, inverter-chain wordline drivers, wordline clamp on iso_n |
+| basram_ctrl | spice/basram_ctrl.spice | clock buffer, master-slave input registers, ready latch, decoder replica, selects, write enable, precharge, sense delay chain |
+| basram_iobit | spice/basram_iobit.spice | din register, dout latch set and reset by the sense amplifier, isolation gate on vdd |
+| basram_pswitch | spice/basram_pswitch.spice | soft-start periphery header, array header, diode-connected NMOS clamp |
+| basram | spice/basram.spice | top netlist with estimated wire loads, generated by scripts/gen_top.py |
+| basram_seq | rtl/basram_seq.sv | sleep and wake sequencer, co-simulated through d_cosim with Icarus |
+
+The ports are those of the plan, with these differences. The sense amplifier gives both outputs
+(sa_out and sa_outb), which set and reset the dout latch in iobit. iobit holds the din register,
+so it also takes the buffered data clock dclk from ctrl and gives the registered data wd to the
+slice. ctrl gives the registered row address (ra1 to ra3) to rowdec. The bitline wire inside each
+slice is reached from the top netlist by hierarchical name until the slice is drawn.
+
+The sizes and their reasons are beside each device. The bitcell's sizes come from the Monte Carlo
+sweep recorded in `doc/vmin.rst`, which gives Vmin 1.35 V against the specification's limits for
+the chosen cell ratio of 1.5.
+
+## Sequencer
+
+| edge | entry (sleep sampled 1) | wake (sleep sampled 0) |
+|---|---|---|
+| 0 | ready 0, the access registered at this edge completes | array_on 1, periph_on 1 |
+| 1 | iso_n 0 | count |
+| 2 | periph_on 0 | iso_n 1, ready 1 |
+| 3 | array_on 0, retention | first read registered |
+| 4 | | first read captured |
+
+All four outputs are active high, so the all-zero vector is retention, which is also the reset
+state. In retention the clamp holds vdda at vdd less its gate-source voltage at the array leakage.
+
+## Benches
+
+| bench | circuit | figures | CPU minutes a run |
+|---|---|---|---|
+| pattern | whole macro, checkerboard and its inverse, 66 clocks | errors, split_min_mv | 15 |
+| march | whole macro, a distinct word at every address and its inverse | errors, split_min_mv | 15 |
+| access | one slice with rowdec, ctrl and one iobit, the rest of the array as loads | tcq_ns | 0.4 |
+| rsnm | 256 half-cell pairs in read condition, then 256 cells read | snm_m4s_mv, flips | 2.3 |
+| wm | 256 cells, bitline lowered with the wordline on | wm_m4s_mv | 0.4 |
+| sense | 32 sense amplifiers and the weakest cell's split under mismatch | split_over_offset | 2 |
+| wpath | 256 cells written through ctrl, rowdec, driver and mux under mismatch | write_failures, bl_flip_worst_mv | 3.3 |
+| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V, rail swept down | snm_m4s_mv, snm_0v8_m4s_mv, loss_vdda_v | 3.5 |
+| standby | whole macro in retention, sequencer in d_cosim | idd_na | 2.3 |
+| wake | whole macro, sequencer in d_cosim, retention, wake, 16 reads, then a write at the entry edge and a second wake | clocks, errors, peak_ma | 14 |
+
+The CPU minutes are single-thread ngspice times taken while other runs shared the machine. Every
+deck sets TSTEP and TMAX, feeds its inputs through a series resistance with 0.2 ns edges that
+change 0.5 ns after each rising edge, and loads dout with 20 fF. The pattern reads expect
+complementary consecutive words, so every checked read moves dout.
+
+## Simulation time
+
+A 4-cycle run of the whole macro was measured before the long benches were written (tt and ss at
+1.5 V, single thread, with the options `klu bypass=1` that the configuration sets).
+
+| run | CPU s | netlist expansion s | transient s |
+|---|---|---|---|
+| 4 cycles, tt, 1.5 V, as the blocks are written | 124 | 74 | 50 |
+| 4 cycles, tt, 1.5 V, gate subcircuits written with fixed sizes | 61 | 11 | 49 |
+| 4 cycles, ss, 1.5 V, 0 C, fixed sizes | 60 | 11 | 47 |
+| 66-cycle pattern, tt, 1.5 V, fixed sizes | 855 | not split | not split |
+
+The pattern run takes about 14 to 15 CPU minutes, over the plan's 8. The transient costs about
+50 ms a timepoint for some 3,400 kit devices, and the 4-cycle runs took about 11 timepoints a
+nanosecond.
+KLU and device bypass halved it from the first measurement, and a looser TMAX saved only a
+fifth. The parameterised gate subcircuits of ctrl and iobit cost about a minute of netlist
+expansion in every whole-macro run, which fixed-size gates would save. A whole-macro or mismatch
+run holds about 3 GB, so `make test` runs at most six simulations at once. The wall time of one
+whole `signoff run` on 8 cores is recorded below.
+
+| run | wall time |
+|---|---|
+| `.ci/run` on a clean clone, 8 cores | see the closing line of CI's log (`ci wall time`) |
+
+## Open items
+
+`signoff/pending` lists every row that is not met and every part that is not built yet: the
+real-number model and its row, the sequencer's own bench, reset test and flow rows, the drawn
+slice and its configuration of kind analog, and the planted faults that come with those parts.
+Design notes, one for each failure met along the way, are in `doc/notes/`, and the review of the
+plan with the run that covers each finding is in `doc/design_review.rst`.
