@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff generate check-generated pattern march bench vmin sequencer clean
+.PHONY: all setup cosim test pytest signoff generate check-generated pattern march bench vmin sequencer clean
 
 all: generate
 
@@ -30,6 +30,7 @@ generate: setup
 	$(PYTHON) scripts/access_loads.py
 	$(PYTHON) scripts/sense_amps.py
 	$(PYTHON) scripts/wpath_deck.py
+	$(PYTHON) scripts/gen_retention.py
 
 check-generated: setup
 	rm -rf build/generated && mkdir -p build/generated
@@ -47,25 +48,42 @@ check-generated: setup
 	cmp benches/sense_amps.spice build/generated/sense_amps.spice
 	$(PYTHON) scripts/wpath_deck.py build/generated/wpath.sp
 	cmp benches/wpath.sp build/generated/wpath.sp
+	$(PYTHON) scripts/gen_retention.py build/generated
+	cmp benches/hold.sp build/generated/hold.sp
+	cmp benches/standby.sp build/generated/standby.sp
+	cmp benches/wake.sp build/generated/wake.sp
+
+# the sequencer, compiled for d_cosim in the standby and wake benches
+cosim: build/rtl/basram_seq.vvp
+
+build/rtl/basram_seq.vvp: rtl/basram_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# the sequencer's own Icarus test, which fails on any unknown output after reset
+sequencer:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/basram_seq_tb.vvp rtl/basram_seq.sv tests/basram_seq_tb.sv
+	vvp -n build/rtl/basram_seq_tb.vvp
 
 # the test command: unit tests, then the whole sign-off
-test: setup check-generated pytest signoff
+test: setup check-generated pytest sequencer signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup cosim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # the main job: checkerboard and its inverse on the whole macro at tt, 1.5 V
-pattern: setup
+pattern: setup cosim
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --at vdd=1.5 --out build/signoff/pattern
 
-march: setup
+march: setup cosim
 	$(SIGNOFF) sim $(CONFIG) march --corner tt --at vdd=1.5 --out build/signoff/march
 
 # any bench at one corner while designing: make bench BENCH=rsnm CORNER=ss
-bench: setup
+bench: setup cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
 
 # Monte Carlo sizing of the bitcell, about 160 CPU minutes; rewrites doc/vmin.rst and doc/vmin.png

@@ -45,9 +45,10 @@ is not built yet, the item is on the open list in ``signoff/pending``.
        d_cosim holds every digital output at 0 through it.
      - serious
      - Active-high sequencer outputs whose all-zero vector is retention and reset. Storage nodes
-       are set before the operating point, and a fallback to a transient operating point fails the
-       run.
-     - standby, hold and wake. The standby run without node sets is recorded in the notes.
+       are set before the operating point (the low node of each cell pinned with ``.ic``), and a
+       fallback to a transient operating point fails the run.
+     - standby, hold and wake. The standby run with unset cells (1302 nA, vdda 1.056 V at tt) is
+       recorded in the retention notes.
    * - R5
      - A 64-cycle whole-macro run was priced at 8 CPU minutes with no measurement.
      - serious
@@ -96,8 +97,10 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - ``.ic`` on the storage nodes holds them through the operating point, so 256 forced nodes set
        vdda and supply the array leakage, hiding the clamp from standby and wake.
      - serious
-     - Storage nodes are set with ``.nodeset``, released before the operating point is final, and
-       the run fails when vdda at time zero differs from the clamp's DC level.
+     - Only the low node of each cell is pinned at 0 V with ``.ic``, which leaves vdda and the
+       clamp free to settle. ``.nodeset`` was tried first and is dropped during gmin stepping in the
+       whole macro, so every cell lands on its metastable point. The standby post script fails when
+       vdda moves over its averaging window or when the pins release, and when any cell is wrong.
      - standby and wake.
    * - R13
      - The data-loss threshold of the model had no defined rail, and no bench measured it.
