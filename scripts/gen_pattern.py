@@ -104,7 +104,7 @@ def deck(kind):
     stop = edge(cycles) + 1.0
     saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(supply)", "v(clk)", "v(xmac.sae)"]
     saved += [f"v(xmac.xs{bit}.{line})" for bit in range(BITS) for line in ("bl0", "blb0", "bl1", "blb1")]
-    lines += ["", ".save " + " ".join(saved), f".tran 0.05n {stop:.1f}n 0 0.2n", "", ".control", "run", "meas tran supply_level find v(supply) at=1n", "let half = supply_level / 2",
+    lines += ["", ".save " + " ".join(saved), f".tran 0.05n {stop:.1f}n 0 0.5n", "", ".control", "run", "meas tran supply_level find v(supply) at=1n", "let half = supply_level / 2",
               "let errors = 0", "let split_min = 10"]
     reads = [(cycle, step) for cycle, step in enumerate(steps) if step[0] == "read"]
     for number, (cycle, (_, word, data)) in enumerate(reads):

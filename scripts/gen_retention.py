@@ -185,7 +185,7 @@ def wake_deck():
              *sequencer(), "",
              *stored_words(), "",
              f".save {douts} v(vdd) v(xmac.vdda) v(xmac.vddp) v(periph_on) i(vsupply)",
-             f".tran 0.05n {end:.1f}n 0 0.2n", "",
+             f".tran 0.05n {end:.1f}n 0 0.5n", "",
              ".control", "set wr_vecnames", "set wr_singlescale", "run",
              f"wrdata wake.dat {douts} v(vdd) v(xmac.vdda) v(xmac.vddp) v(periph_on) i(vsupply)",
              ".endc", ".end"]

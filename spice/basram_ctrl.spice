@@ -1,32 +1,105 @@
 * basram control
 
 * gates, minimum unless the instance says otherwise
-.subckt basram_ctrl_inv a y vddp vss wp=0.6 wn=0.42 l=0.15
-xp y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt basram_ctrl_inv a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends basram_ctrl_inv
 
-.subckt basram_ctrl_nand2 a b y vddp vss wp=0.6 wn=0.84
-xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt basram_ctrl_inv_l0p35 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends basram_ctrl_inv_l0p35
+
+.subckt basram_ctrl_inv_wn0p5_wp1 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends basram_ctrl_inv_wn0p5_wp1
+
+.subckt basram_ctrl_inv_wn1p5_wp3 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends basram_ctrl_inv_wn1p5_wp3
+
+.subckt basram_ctrl_inv_wn1_wp2 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends basram_ctrl_inv_wn1_wp2
+
+.subckt basram_ctrl_inv_wn0p75_wp1p5 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+.ends basram_ctrl_inv_wn0p75_wp1p5
+
+.subckt basram_ctrl_inv_wn3_wp6 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends basram_ctrl_inv_wn3_wp6
+
+.subckt basram_ctrl_inv_wn0p6_wp1p2 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+.ends basram_ctrl_inv_wn0p6_wp1p2
+
+.subckt basram_ctrl_inv_wn6_wp12 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends basram_ctrl_inv_wn6_wp12
+
+.subckt basram_ctrl_inv_l0p43 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.43 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends basram_ctrl_inv_l0p43
+
+.subckt basram_ctrl_inv_wn2p5_wp5 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends basram_ctrl_inv_wn2p5_wp5
+
+.subckt basram_ctrl_nand2 a b y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends basram_ctrl_nand2
 
-.subckt basram_ctrl_nand3 a b c y vddp vss wp=0.6 wn=1.2
-xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpc y c vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt basram_ctrl_nand2_wn2p4_wp1p5 a b y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+.ends basram_ctrl_nand2_wn2p4_wp1p5
+
+.subckt basram_ctrl_nand2_wn1_wp1 a b y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends basram_ctrl_nand2_wn1_wp1
+
+.subckt basram_ctrl_nand3_wn0p84_wp0p42 a b c y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpc y c vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends basram_ctrl_nand3_wn0p84_wp0p42
+
+.subckt basram_ctrl_nand3 a b c y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpc y c vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends basram_ctrl_nand3
 
-.subckt basram_ctrl_nor2 a b y vddp vss wp=1.2 wn=0.42
-xpa n1 a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b n1 vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt basram_ctrl_nor2 a b y vddp vss
+xpa n1 a vddp vddp sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpb y b n1 vddp sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends basram_ctrl_nor2
 
 * clocked inverter, on while en is high and en_b low
@@ -38,10 +111,15 @@ xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 .ends basram_ctrl_cinv
 
 * transmission gate
-.subckt basram_ctrl_tg a y en en_b vddp vss w=0.42
-xn a en y vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
-xp a en_b y vddp sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+.subckt basram_ctrl_tg a y en en_b vddp vss
+xn a en y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp a en_b y vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends basram_ctrl_tg
+
+.subckt basram_ctrl_tg_w0p84 a y en en_b vddp vss
+xn a en y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp a en_b y vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends basram_ctrl_tg_w0p84
 
 * latch open while the clock is low
 .subckt basram_ctrl_latch d q ckb ckd vddp vss
@@ -53,32 +131,32 @@ xfb q m ckd ckb vddp vss basram_ctrl_cinv
 * master-slave register on the rising edge, q and its complement qn
 * the slave switches on ck and ckb and the master one stage later on ckb and ckd, so at the
 * falling edge the slave is shut before the master opens and new data cannot race through
-.subckt basram_ctrl_dff d q qn ck ckb ckd vddp vss wp=1 wn=0.5
+.subckt basram_ctrl_dff d q qn ck ckb ckd vddp vss
 xtm d m ckb ckd vddp vss basram_ctrl_tg
-xim m mb vddp vss basram_ctrl_inv wp=1.2 wn=0.6
+xim m mb vddp vss basram_ctrl_inv_wn0p6_wp1p2
 xfm mb m ckd ckb vddp vss basram_ctrl_cinv
-xts mb qn ck ckb vddp vss basram_ctrl_tg w=0.84
-xis qn q vddp vss basram_ctrl_inv wp={wp} wn={wn}
+xts mb qn ck ckb vddp vss basram_ctrl_tg_w0p84
+xis qn q vddp vss basram_ctrl_inv_wn0p5_wp1
 xfs q qn ckb ck vddp vss basram_ctrl_cinv
 .ends basram_ctrl_dff
 
 * input buffer, long first stage adds hold margin against inputs that change 0.5 ns after the edge
 .subckt basram_ctrl_ibuf a y vddp vss
-xi1 a a_b vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.35
+xi1 a a_b vddp vss basram_ctrl_inv_l0p35
 xi2 a_b y vddp vss basram_ctrl_inv
 .ends basram_ctrl_ibuf
 
 .subckt basram_ctrl clk ce we a0 a1 a2 a3 ready ra1 ra2 ra3 wl_en pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen sae dclk vddp vss
 
 * clock phases for the registers
-xck1 clk c1 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xck2 c1 ck vddp vss basram_ctrl_inv wp=3 wn=1.5 $ six registers, the latch and the replica
-xck3 ck ckb vddp vss basram_ctrl_inv wp=2 wn=1
-xck4 ckb ckd vddp vss basram_ctrl_inv wp=2 wn=1
+xck1 clk c1 vddp vss basram_ctrl_inv_wn0p5_wp1
+xck2 c1 ck vddp vss basram_ctrl_inv_wn1p5_wp3 $ six registers, the latch and the replica
+xck3 ck ckb vddp vss basram_ctrl_inv_wn1_wp2
+xck4 ckb ckd vddp vss basram_ctrl_inv_wn1_wp2
 
 * data clock, 16 din registers and the wire across the macro
-xdk1 clk d1 vddp vss basram_ctrl_inv wp=1.5 wn=0.75
-xdk2 d1 dclk vddp vss basram_ctrl_inv wp=6 wn=3 $ about 150 fF in under 0.3 ns, the din registers count on it for hold
+xdk1 clk d1 vddp vss basram_ctrl_inv_wn0p75_wp1p5
+xdk2 d1 dclk vddp vss basram_ctrl_inv_wn3_wp6 $ about 150 fF in under 0.3 ns, the din registers count on it for hold
 
 * input buffers
 xbce ce ce_i vddp vss basram_ctrl_ibuf
@@ -103,64 +181,64 @@ xfa3 a3_i ra3 ra3_n ck ckb ckd vddp vss basram_ctrl_dff
 
 * decoder replica: register output, address inverter, row NAND, and four stages of margin
 xrp1 ck rp1 vddp vss basram_ctrl_inv
-xrp2 rp1 rp2 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp3 rp2 rp3 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp4 rp3 rp4 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp5 rp4 rp5 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp6 rp5 rp6 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp7 rp6 rp7 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp8 rp7 rp8 vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrp9 rp8 vddp vddp rep_n vddp vss basram_ctrl_nand3 wp=0.42 wn=0.84
+xrp2 rp1 rp2 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp3 rp2 rp3 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp4 rp3 rp4 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp5 rp4 rp5 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp6 rp5 rp6 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp7 rp6 rp7 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp8 rp7 rp8 vddp vss basram_ctrl_inv_wn0p5_wp1
+xrp9 rp8 vddp vddp rep_n vddp vss basram_ctrl_nand3_wn0p84_wp0p42
 
 * wordline enable
 xwe1 rep_n acc_n wle_p vddp vss basram_ctrl_nor2
-xwe2 wle_p wle_b vddp vss basram_ctrl_inv wp=1 wn=0.5
-xwe3 wle_b wl_en vddp vss basram_ctrl_inv wp=3 wn=1.5 $ rowdec enable gate, selects, two chains
+xwe2 wle_p wle_b vddp vss basram_ctrl_inv_wn0p5_wp1
+xwe3 wle_b wl_en vddp vss basram_ctrl_inv_wn1p5_wp3 $ rowdec enable gate, selects, two chains
 
 * write selects, column decoded from the registers ahead of wl_en to keep their load light
 xwr0 we_n a0_q wr0 vddp vss basram_ctrl_nor2
 xwr1 we_n a0_n wr1 vddp vss basram_ctrl_nor2
-xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2 wp=1.5 wn=2.4
-xws0b ws0_n wsel0 vddp vss basram_ctrl_inv wp=12 wn=6 $ 32 mux gates of 6 um and the wire, about 400 fF
-xws1 wl_en wr1 ws1_n vddp vss basram_ctrl_nand2 wp=1.5 wn=2.4
-xws1b ws1_n wsel1 vddp vss basram_ctrl_inv wp=12 wn=6
+xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2_wn2p4_wp1p5
+xws0b ws0_n wsel0 vddp vss basram_ctrl_inv_wn6_wp12 $ 32 mux gates of 6 um and the wire, about 400 fF
+xws1 wl_en wr1 ws1_n vddp vss basram_ctrl_nand2_wn2p4_wp1p5
+xws1b ws1_n wsel1 vddp vss basram_ctrl_inv_wn6_wp12
 * wen is taken two stages ahead of wl_en, so the driver has the bitline low as the wordline
 * rises and the cell never fights a bitline still on its way down
 xwen wle_p we_q wen_n vddp vss basram_ctrl_nand2
-xwenb wen_n wen vddp vss basram_ctrl_inv wp=2 wn=1
+xwenb wen_n wen vddp vss basram_ctrl_inv_wn1_wp2
 
 * sense delay chain, six long stages put sae at 3.0 ns after clk at ss, 1.5 V
-xsd1 wl_en sd1 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
-xsd2 sd1 sd2 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
-xsd3 sd2 sd3 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
-xsd4 sd3 sd4 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
-xsd5 sd4 sd5 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
-xsd6 sd5 sd6 vddp vss basram_ctrl_inv wp=0.6 wn=0.42 l=0.43
+xsd1 wl_en sd1 vddp vss basram_ctrl_inv_l0p43
+xsd2 sd1 sd2 vddp vss basram_ctrl_inv_l0p43
+xsd3 sd2 sd3 vddp vss basram_ctrl_inv_l0p43
+xsd4 sd3 sd4 vddp vss basram_ctrl_inv_l0p43
+xsd5 sd4 sd5 vddp vss basram_ctrl_inv_l0p43
+xsd6 sd5 sd6 vddp vss basram_ctrl_inv_l0p43
 
 * read window, closes the mux a few stages before sae fires
 xrw1 wl_en we_n sd3 rw_n vddp vss basram_ctrl_nand3
-xrw2 rw_n rw vddp vss basram_ctrl_inv wp=1 wn=0.5
+xrw2 rw_n rw vddp vss basram_ctrl_inv_wn0p5_wp1
 xrs0 rw a0_n rs0 vddp vss basram_ctrl_nand2
-xrs0a rs0 rs0_b vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrs0b rs0_b rsel_n0 vddp vss basram_ctrl_inv wp=3 wn=1.5 $ 32 mux gates of 1 um and the wire
+xrs0a rs0 rs0_b vddp vss basram_ctrl_inv_wn0p5_wp1
+xrs0b rs0_b rsel_n0 vddp vss basram_ctrl_inv_wn1p5_wp3 $ 32 mux gates of 1 um and the wire
 xrs1 rw a0_q rs1 vddp vss basram_ctrl_nand2
-xrs1a rs1 rs1_b vddp vss basram_ctrl_inv wp=1 wn=0.5
-xrs1b rs1_b rsel_n1 vddp vss basram_ctrl_inv wp=3 wn=1.5
+xrs1a rs1 rs1_b vddp vss basram_ctrl_inv_wn0p5_wp1
+xrs1b rs1_b rsel_n1 vddp vss basram_ctrl_inv_wn1p5_wp3
 
 * sense enable, reads only, falls straight with wl_en
 xse1 sd6 wl_en we_n se1 vddp vss basram_ctrl_nand3
-xse2 se1 se2 vddp vss basram_ctrl_inv wp=0.6 wn=0.42
-xse3 se2 se3 vddp vss basram_ctrl_inv wp=1.5 wn=0.75
-xse4 se3 sae vddp vss basram_ctrl_inv wp=5 wn=2.5 $ 16 tails and 32 iobit gates, a fast edge fires every slice together
+xse2 se1 se2 vddp vss basram_ctrl_inv
+xse3 se2 se3 vddp vss basram_ctrl_inv_wn0p75_wp1p5
+xse4 se3 sae vddp vss basram_ctrl_inv_wn2p5_wp5 $ 16 tails and 32 iobit gates, a fast edge fires every slice together
 
 * precharge once the wordline, selects and sae are down, off at the rising edge
 * long stages delay the start about 1 ns past wl_en
-xpq1 wl_en pq1 vddp vss basram_ctrl_inv l=0.35
-xpq2 pq1 pq2 vddp vss basram_ctrl_inv l=0.35
-xpq3 pq2 pq3 vddp vss basram_ctrl_inv l=0.35
-xpq4 pq3 pq4 vddp vss basram_ctrl_inv l=0.35
-xpq5 pq4 pq5 vddp vss basram_ctrl_inv l=0.35
-xpr1 ckb pq5 pr_n vddp vss basram_ctrl_nand2 wp=1 wn=1
-xpr2 pr_n pr vddp vss basram_ctrl_inv wp=2 wn=1
-xpr3 pr pre_n vddp vss basram_ctrl_inv wp=6 wn=3 $ 144 precharge gates, off within 0.7 ns of the edge
+xpq1 wl_en pq1 vddp vss basram_ctrl_inv_l0p35
+xpq2 pq1 pq2 vddp vss basram_ctrl_inv_l0p35
+xpq3 pq2 pq3 vddp vss basram_ctrl_inv_l0p35
+xpq4 pq3 pq4 vddp vss basram_ctrl_inv_l0p35
+xpq5 pq4 pq5 vddp vss basram_ctrl_inv_l0p35
+xpr1 ckb pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
+xpr2 pr_n pr vddp vss basram_ctrl_inv_wn1_wp2
+xpr3 pr pre_n vddp vss basram_ctrl_inv_wn3_wp6 $ 144 precharge gates, off within 0.7 ns of the edge
 .ends basram_ctrl

@@ -1,15 +1,25 @@
 * basram data bit
 
-.subckt basram_iobit_inv a y vddp vss wp=0.6 wn=0.42 l=0.15
-xp y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt basram_iobit_inv a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends basram_iobit_inv
 
-.subckt basram_iobit_nand2 a b y vddp vss wp=0.6 wn=0.84
-xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt basram_iobit_inv_l1 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends basram_iobit_inv_l1
+
+.subckt basram_iobit_inv_wn0p5_wp1 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends basram_iobit_inv_wn0p5_wp1
+
+.subckt basram_iobit_nand2 a b y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends basram_iobit_nand2
 
 .subckt basram_iobit_cinv a y en en_b vddp vss
@@ -31,13 +41,13 @@ xck1 dclk dckb vddp vss basram_iobit_inv
 xck2 dckb dckd vddp vss basram_iobit_inv
 
 * din register
-xib1 din din_b vddp vss basram_iobit_inv l=1 $ long, holds din off the master for 0.3 ns past dckd at ss
+xib1 din din_b vddp vss basram_iobit_inv_l1 $ long, holds din off the master for 0.3 ns past dckd at ss
 xib2 din_b din_i vddp vss basram_iobit_inv
 xtm din_i m dckb dckd vddp vss basram_iobit_tg
 xim m mb vddp vss basram_iobit_inv
 xfm mb m dckd dckb vddp vss basram_iobit_cinv
 xts mb wd_b dclk dckb vddp vss basram_iobit_tg
-xis wd_b wd vddp vss basram_iobit_inv wp=1 wn=0.5 $ write driver gates and the wire into the slice
+xis wd_b wd vddp vss basram_iobit_inv_wn0p5_wp1 $ write driver gates and the wire into the slice
 xfs wd wd_b dckb dclk vddp vss basram_iobit_cinv
 
 * dout latch, set and reset by the sense amplifier while sae is high, minimum gates

@@ -109,7 +109,7 @@ slice. ctrl gives the registered row address (ra1 to ra3) to rowdec. The bitline
 slice is reached from the top netlist by hierarchical name until the slice is drawn.
 
 The sizes and their reasons are beside each device. The bitcell's sizes come from the Monte Carlo
-sweep recorded in `doc/vmin.rst`, which gives Vmin 1.35 V against the specification's limits for
+sweep recorded in Bitcell Vmin sweep (`doc/vmin.rst`), which gives Vmin 1.35 V against the specification's limits for
 the chosen cell ratio of 1.5.
 
 ## Sequencer
@@ -152,17 +152,18 @@ A 4-cycle run of the whole macro was measured before the long benches were writt
 
 | run | CPU s | netlist expansion s | transient s |
 |---|---|---|---|
-| 4 cycles, tt, 1.5 V, as the blocks are written | 124 | 74 | 50 |
-| 4 cycles, tt, 1.5 V, gate subcircuits written with fixed sizes | 61 | 11 | 49 |
+| 4 cycles, tt, 1.5 V, gates with size parameters | 124 | 74 | 50 |
+| 4 cycles, tt, 1.5 V, gates at fixed sizes | 61 | 11 | 49 |
 | 4 cycles, ss, 1.5 V, 0 C, fixed sizes | 60 | 11 | 47 |
 | 66-cycle pattern, tt, 1.5 V, fixed sizes | 855 | not split | not split |
 
 The pattern run takes about 14 to 15 CPU minutes, over the plan's 8. The transient costs about
 50 ms a timepoint for some 3,400 kit devices, and the 4-cycle runs took about 11 timepoints a
-nanosecond.
-KLU and device bypass halved it from the first measurement, and a looser TMAX saved only a
-fifth. The parameterised gate subcircuits of ctrl and iobit cost about a minute of netlist
-expansion in every whole-macro run, which fixed-size gates would save. A whole-macro or mismatch
+nanosecond. KLU and device bypass cut the transient of a 2,600-device stand-in to about a third
+of ngspice's default, and a TMAX of 0.5 ns, which the whole-macro decks now use, saved about 15%
+more (design notes, Whole-macro simulation time). Parameterised gate subcircuits in ctrl and
+iobit cost about a minute of netlist expansion in every whole-macro run, so they were rewritten at
+fixed sizes. A whole-macro or mismatch
 run holds about 3 GB, so `make test` runs at most six simulations at once. The wall time of one
 whole `signoff run` on 8 cores is recorded below.
 
