@@ -34,35 +34,37 @@ and one write driver.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated by
-`signoff sim` with the kit's combined models. None is from an extracted layout yet, since the
+Every figure below comes from the schematic netlists with estimated wire loads, from one whole
+`signoff run` of `.ci/run` on a clean clone (table in `build/signoff/basram/spec/table.md`). None is from an extracted layout yet, since the
 column slice is not drawn. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed
 mismatch run, worst of two runs.
 
 | row | specification's limit | worst figure | where | run |
 |---|---|---|---|---|
 | pattern_typical, errors | 0 | 0 | tt, 1.5 V | `make pattern` |
-| read access, clk to dout | 8 ns | 3.80 ns | ss, 1.5 V, 0 C | `make bench BENCH=access CORNER=ss` at 1.5 V |
+| read access, clk to dout | 8 ns | 3.80 ns | ss, 1.5 V, 0 C | access, every corner |
 | read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | rsnm, every corner, 2 samples |
 | read flips | 0 | 0 | every corner | rsnm |
 | write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | wm, every corner, 2 samples |
 | hold SNM on the retention rail, m-4s | 60 mV | 468.7 mV | ff, 1.95 V, 70 C | hold, 2 samples |
 | wake to first correct read | 6 clocks | 4 clocks, 0 errors | every corner | wake |
-| standby current | 200 nA | 8.3 nA | tt, 1.8 V, 27 C | standby |
+| standby current | 200 nA | 8.2 nA | tt, 1.8 V, 27 C | standby |
 
 Own rows and budgets of the design:
 
 | figure | bound | worst figure | where | run |
 |---|---|---|---|---|
-| march errors (distinct word at every address) | 0 | measured in CI | tt, 1.5 V | march |
-| bitline split over sense amplifier offset sigma | at least 4 | 168 | fs, 1.5 V | sense, 2 samples |
+| march errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | march |
+| bitline split over sense amplifier offset sigma | at least 4 | 167.7 (offset sigma 8.9 mV) | fs, 1.5 V | sense, 2 samples |
 | write path: cells not written | 0 | 0 | fs, 1.5 V, 70 C | wpath, 256 cells, 2 samples |
-| write path: bitline at the flip | 50 mV | 30.2 mV | fs, 1.5 V, 70 C | wpath |
-| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold |
-| data loss on vdda, m-4s hold SNM reaches 0 | | 0.42 V | ss | hold |
-| peak supply current while the headers open | 5 mA (budget) | 2.15 mA | ff | wake |
+| write path: bitline at the flip | 50 mV | 33.0 mV | fs, 1.5 V, 70 C | wpath |
+| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold, runs of `signoff sim` at each corner |
+| data loss on vdda, m-4s hold SNM reaches 0 | | 0.43 V | sf | hold, runs of `signoff sim` at each corner |
+| peak supply current while the headers open | 5 mA (budget) | 2.08 mA | ff | wake |
 | peak supply current in the first two clocks after wake | | 8.6 mA, from the first precharge of all 64 bitlines (an ordinary read peaks at 6.9 mA) | ff | wake |
-| vddp within 2% of vdd after periph_on rises | 30 ns (budget) | 11.4 ns | ss | wake |
+| vddp within 2% of vdd after periph_on rises | 30 ns (budget) | 11.4 ns | ss | wake, a run of `signoff sim` |
+| hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | hold |
+| pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | pattern |
 
 The corners of every run and the whole table of rows are printed by `signoff run` in
 `build/signoff/basram/spec/table.md`. The stretch rows (pattern at 1.4 V, hold SNM at 0.8 V) are
@@ -127,21 +129,21 @@ state. In retention the clamp holds vdda at vdd less its gate-source voltage at 
 
 ## Benches
 
-| bench | circuit | figures | CPU minutes a run |
+| bench | circuit | figures | minutes a run |
 |---|---|---|---|
-| pattern | whole macro, checkerboard and its inverse, 66 clocks | errors, split_min_mv | 15 |
-| march | whole macro, a distinct word at every address and its inverse | errors, split_min_mv | 15 |
-| access | one slice with rowdec, ctrl and one iobit, the rest of the array as loads | tcq_ns | 0.4 |
-| rsnm | 256 half-cell pairs in read condition, then 256 cells read | snm_m4s_mv, flips | 2.3 |
-| wm | 256 cells, bitline lowered with the wordline on | wm_m4s_mv | 0.4 |
-| sense | 32 sense amplifiers and the weakest cell's split under mismatch | split_over_offset | 2 |
-| wpath | 256 cells written through ctrl, rowdec, driver and mux under mismatch | write_failures, bl_flip_worst_mv | 3.3 |
-| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V, rail swept down | snm_m4s_mv, snm_0v8_m4s_mv, loss_vdda_v | 3.5 |
-| standby | whole macro in retention, sequencer in d_cosim | idd_na | 2.3 |
-| wake | whole macro, sequencer in d_cosim, retention, wake, 16 reads, then a write at the entry edge and a second wake | clocks, errors, peak_ma | 14 |
+| pattern | whole macro, checkerboard and its inverse, 66 clocks | errors, split_min_mv | 11 to 14 |
+| march | whole macro, a distinct word at every address and its inverse | errors, split_min_mv | 12 |
+| access | one slice with rowdec, ctrl and one iobit, the rest of the array as loads | tcq_ns | 0.2 |
+| rsnm | 256 half-cell pairs in read condition, then 256 cells read | snm_m4s_mv, flips | 1.4 to 1.7 |
+| wm | 256 cells, bitline lowered with the wordline on | wm_m4s_mv | 0.2 to 0.3 |
+| sense | 32 sense amplifiers and the weakest cell's split under mismatch | split_over_offset | 1.1 to 2.1 |
+| wpath | 256 cells written through ctrl, rowdec, driver and mux under mismatch | write_failures, bl_flip_worst_mv | 2.4 to 2.5 |
+| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V, rail swept down | snm_m4s_mv, snm_0v8_m4s_mv, loss_vdda_v | 3.4 to 4.5 |
+| standby | whole macro in retention, sequencer in d_cosim | idd_na | 1.7 |
+| wake | whole macro, sequencer in d_cosim, retention, wake, 16 reads, then a write at the entry edge and a second wake | clocks, errors, peak_ma | 12 to 14 |
 
-The CPU minutes are single-thread ngspice times taken while other runs shared the machine. Every
-deck sets TSTEP and TMAX, feeds its inputs through a series resistance with 0.2 ns edges that
+The minutes are the wall time of each single-thread ngspice run in the clean-clone run of
+`.ci/run`, with six runs sharing the machine. Every deck sets TSTEP and TMAX, feeds its inputs through a series resistance with 0.2 ns edges that
 change 0.5 ns after each rising edge, and loads dout with 20 fF. The pattern reads expect
 complementary consecutive words, so every checked read moves dout.
 
@@ -155,21 +157,26 @@ A 4-cycle run of the whole macro was measured before the long benches were writt
 | 4 cycles, tt, 1.5 V, gates with size parameters | 124 | 74 | 50 |
 | 4 cycles, tt, 1.5 V, gates at fixed sizes | 61 | 11 | 49 |
 | 4 cycles, ss, 1.5 V, 0 C, fixed sizes | 60 | 11 | 47 |
-| 66-cycle pattern, tt, 1.5 V, fixed sizes | 855 | not split | not split |
+| 66-cycle pattern, tt, 1.5 V, fixed sizes, TMAX 0.2 ns | 855 | not split | not split |
 
-The pattern run takes about 14 to 15 CPU minutes, over the plan's 8. The transient costs about
-50 ms a timepoint for some 3,400 kit devices, and the 4-cycle runs took about 11 timepoints a
-nanosecond. KLU and device bypass cut the transient of a 2,600-device stand-in to about a third
+The pattern run took 14 CPU minutes at first and 11 to 14 minutes in the final sign-off run, over
+the plan's 8. The transient costs about 50 ms a timepoint for some 3,400 kit devices, and the
+4-cycle runs took about 11 timepoints a nanosecond. KLU and device bypass cut the transient of a 2,600-device stand-in to about a third
 of ngspice's default, and a TMAX of 0.5 ns, which the whole-macro decks now use, saved about 15%
 more (design notes, Whole-macro simulation time). Parameterised gate subcircuits in ctrl and
 iobit cost about a minute of netlist expansion in every whole-macro run, so they were rewritten at
-fixed sizes. A whole-macro or mismatch
-run holds about 3 GB, so `make test` runs at most six simulations at once. The wall time of one
-whole `signoff run` on 8 cores is recorded below.
+fixed sizes. A whole-macro or mismatch run holds about 3 GB, so `make test` runs at most six
+simulations at once.
 
 | run | wall time |
 |---|---|
-| `.ci/run` on a clean clone, 8 cores | see the closing line of CI's log (`ci wall time`) |
+| `make test` inside `.ci/run` on a clean clone, 8 cores, six simulations at once | 61 min (3,687 s) |
+| of which `signoff run`, its spec check | 59 min (3,516 s) |
+| of which the planted fault, read_snm rerun at five corners | 2.6 min |
+
+That run ended SIGNOFF OPEN, with every failing row on the open list. It is over the 30 minutes
+that CI aims at, because of the 21 whole-macro runs. On a machine with 2 cores the same run
+would take about three hours, over CI's limit, which is on the open list.
 
 ## Open items
 
