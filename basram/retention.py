@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from basram.snm import butterfly_table
-from basram.stats import DataError, column, load_table, summary
+from basram.stats import DataError, column, load_table, print_figures, summary
 
 BITS = 16
 WORDS = 16
@@ -293,13 +293,6 @@ def wake(folder, vdd):
             "vddp_wake_v": trace.at("xmac.vddp", seconds), "peak_ma": header_peak * 1e3,
             "wake_peak_ma": wake_peak * 1e3,
             "vddp_settle_ns": settle_time(trace, vdd, WAKE_EDGE)}
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):

@@ -1,13 +1,12 @@
 """Sense amplifier offset and bitline split from the tables of the sense bench."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from basram.stats import DataError, column, load_table
+from basram.stats import DataError, column, load_table, print_figures
 
 
 def crossings(time, wave, level, rising):
@@ -141,10 +140,7 @@ def main(argv=None):
     }
     if latched is not None:
         figures["latch_split_min_mv"] = float(latched.min()) * 1e3
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    print_figures(figures, digits=4)
 
 
 if __name__ == "__main__":

@@ -63,6 +63,14 @@ def mean_less_sigma(values, k=4.0):
     return summary(values, k)["m4s"]
 
 
+def print_figures(figures, digits=6):
+    """Print figures as name = number lines, refusing any that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DataError(f"{name} is not finite")
+        print(f"{name} = {value:.{digits}g}")
+
+
 def print_millivolts(prefix, figures):
     """Print figures given in volts as prefix_name_mv = number lines."""
     for name, value in figures.items():

@@ -1,14 +1,13 @@
 """Write failures and the bitline level at the flip from the table of the wpath bench."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from basram.sense import crossings
-from basram.stats import DataError, column, load_table
+from basram.stats import DataError, column, load_table, print_figures
 
 
 def written(word, bit):
@@ -71,10 +70,7 @@ def main(argv=None):
     if not arguments.vdd > 0 or arguments.slices < 1 or not 1 <= arguments.words <= 16:
         raise DataError("a positive vdd, one slice or more and 1 to 16 words are needed")
     figures = measure(load_table(arguments.folder / "wpath.txt"), arguments.slices, arguments.words, arguments.vdd)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise DataError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    print_figures(figures, digits=4)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from basram.stats import DataError, column, load_table, mean_less_sigma, print_millivolts, summary
+from basram.stats import DataError, column, load_table, mean_less_sigma, print_figures, print_millivolts, summary
 
 CASES = Path(__file__).parent / "cases"
 
@@ -55,3 +55,10 @@ def test_printed_in_millivolts(capsys):
     assert capsys.readouterr().out == "snm_m4s_mv = 70.50\n"
     with pytest.raises(DataError):
         print_millivolts("snm", {"m4s": float("nan")})
+
+
+def test_print_figures_rounds_and_refuses_non_finite(capsys):
+    print_figures({"tcq_ns": 3.80262, "flips": 0.0}, digits=3)
+    assert capsys.readouterr().out == "tcq_ns = 3.8\nflips = 0\n"
+    with pytest.raises(DataError):
+        print_figures({"snm_m4s_mv": float("nan")})

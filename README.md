@@ -61,7 +61,7 @@ Own rows and budgets of the design:
 | retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold, runs of `signoff sim` at each corner |
 | data loss on vdda, m-4s hold SNM reaches 0 | | 0.43 V | sf | hold, runs of `signoff sim` at each corner |
 | peak supply current while the headers open | 5 mA (budget) | 2.08 mA | ff | wake |
-| peak supply current in the first two clocks after wake | | 8.6 mA, from the first precharge of all 64 bitlines (an ordinary read peaks at 6.9 mA) | ff | wake |
+| peak supply current in the first two clocks after wake | | 8.6 mA, from the first precharge of all 64 bitlines (an ordinary read peaked at 6.9 mA in a run of `signoff sim` at ff) | ff | wake |
 | vddp within 2% of vdd after periph_on rises | 30 ns (budget) | 11.4 ns | ss | wake, a run of `signoff sim` |
 | hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | hold |
 | pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | pattern |
