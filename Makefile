@@ -2,14 +2,16 @@ BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/basram.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # a whole-macro or mismatch run holds about 3 GB, so six at once fit the 24 GB machine
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all setup cosim test pytest signoff generate check-generated pattern march bench vmin sequencer clean
+.PHONY: all setup cosim test pytest signoff generate check-generated pattern march bench vmin sequencer layout clean
 
 all: generate
 
@@ -52,8 +54,9 @@ check-generated: setup
 	cmp benches/hold.sp build/generated/hold.sp
 	cmp benches/standby.sp build/generated/standby.sp
 	cmp benches/wake.sp build/generated/wake.sp
+	cmp benches/entry.sp build/generated/entry.sp
 
-# the sequencer, compiled for d_cosim in the standby and wake benches
+# the sequencer, compiled for d_cosim in the standby, wake and entry benches
 cosim: build/rtl/basram_seq.vvp
 
 build/rtl/basram_seq.vvp: rtl/basram_seq.sv
@@ -66,29 +69,41 @@ sequencer:
 	iverilog -g2012 -Wall -o build/rtl/basram_seq_tb.vvp rtl/basram_seq.sv tests/basram_seq_tb.sv
 	vvp -n build/rtl/basram_seq_tb.vvp
 
-# the test command: unit tests, then the whole sign-off
+# the test command: unit tests, then the whole sign-off of every configuration
 test: setup check-generated pytest sequencer signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+signoff: setup cosim layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # the main job: checkerboard and its inverse on the whole macro at tt, 1.5 V
-pattern: setup cosim
+pattern: setup cosim layout
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --at vdd=1.5 --out build/signoff/pattern
 
-march: setup cosim
+march: setup cosim layout
 	$(SIGNOFF) sim $(CONFIG) march --corner tt --at vdd=1.5 --out build/signoff/march
 
 # any bench at one corner while designing: make bench BENCH=rsnm CORNER=ss
-bench: setup cosim
+bench: setup cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER)
 
 # Monte Carlo sizing of the bitcell, about 160 CPU minutes; rewrites doc/vmin.rst and doc/vmin.png
 vmin: setup
 	$(PYTHON) scripts/vmin.py
 
+# the drawn column slice, from the Magic script
+layout: build/layout/basram_colslice.gds
+
+build/layout/basram_colslice.gds: layout/basram_colslice.tcl
+	mkdir -p build/layout
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+
 clean:
 	rm -rf build
+
+# every block's shortest bench once at the crossings of the supply, temperature and process ranges; about 2 hours of CPU, outside CI
+.PHONY: crossings
+crossings: setup layout
+	$(PYTHON) scripts/crossings.py

@@ -31,7 +31,11 @@ FIRST_EDGE_NS = 5.0
 SAMPLE_BEFORE_NS = 0.5
 WAKE_EDGE = 3
 WAKE_LIMIT = 6
-ENTRY_EDGE = WAKE_EDGE + WAKE_LIMIT + WORDS - 1
+LAST_CAPTURE_EDGE = WAKE_EDGE + WAKE_LIMIT + WORDS - 1
+
+# entry bench: a write registered at the edge that samples sleep high, the first edge after wake
+# that accepts an access, then retention and a second wake that reads the word back
+ENTRY_EDGE = WAKE_EDGE + 3
 RETENTION_EDGES = 2
 SECOND_WAKE_EDGE = ENTRY_EDGE + 4 + RETENTION_EDGES
 SECOND_CAPTURE_EDGE = SECOND_WAKE_EDGE + 4
@@ -62,6 +66,15 @@ def word_value(word):
 def storage_node(word, bit):
     """Cell instance of word w, bit b inside the macro."""
     return f"xs{bit}.xr{word >> 1}c{word & 1}"
+
+
+# the drawn slice is extracted flat, so a cell's storage nodes inside it are xr<row>c<col>_q and _qb
+DRAWN_SEPARATOR = "_"
+
+
+def storage_net(word, bit, side):
+    """Storage node q or qb of word w, bit b, inside the macro with the drawn slice."""
+    return f"{storage_node(word, bit)}{DRAWN_SEPARATOR}{side}"
 
 
 def wake_reads():
@@ -110,8 +123,9 @@ def operating_point_log(path):
         raise DataError(f"{path}: no analysis ran")
 
 
-def cell_states(row, cells, rail):
+def cell_states(row, cells, rail, separator="."):
     """Least split |q - qb| in volts over cells, a dict of instance path to the value it must hold.
+    The storage nodes are the path, the separator, then q or qb.
 
     A missing node, a cell holding the other value or one split by less than RESOLVED_SHARE of the
     rail (near its metastable point) raises.
@@ -123,7 +137,7 @@ def cell_states(row, cells, rail):
     least = math.inf
     for name, value in cells.items():
         try:
-            split = row[f"v({name}.q)"] - row[f"v({name}.qb)"]
+            split = row[f"v({name}{separator}q)"] - row[f"v({name}{separator}qb)"]
         except KeyError:
             raise DataError(f"no storage nodes of {name}") from None
         if abs(split) < RESOLVED_SHARE * rail:
@@ -195,7 +209,8 @@ def standby(folder):
     operating_point_log(folder / "run.log")
     table = load_table(folder / "standby.dat")
     time, vdda = column(table, "time"), column(table, "xmac.vdda")
-    split = min(cell_states({name: values[index] for name, values in table.items()}, macro_cells(), vdda[index])
+    split = min(cell_states({name: values[index] for name, values in table.items()}, macro_cells(), vdda[index],
+                            DRAWN_SEPARATOR)
                 for index in (0, -1))
     settled = float(np.interp(edge_ns(STANDBY_FROM_EDGE) * 1e-9, time, vdda))
     if abs(settled - vdda[0]) > VDDA_RELEASE_V:
@@ -262,6 +277,16 @@ def settle_time(trace, vdd, wake_edge):
     return (last - turned_on) * 1e9
 
 
+def header_peaks(trace, edge):
+    """Peak supply current while the headers open (the first half clock after the wake edge), and
+    over the first PEAK_WINDOW_EDGES clocks, in amperes."""
+    start = edge_ns(edge) * 1e-9
+    _, current = trace.window("i(vsupply)", start, start + PERIOD_NS / 2 * 1e-9)
+    header = float(np.max(-current))
+    _, current = trace.window("i(vsupply)", start, edge_ns(edge + PEAK_WINDOW_EDGES) * 1e-9)
+    return header, float(np.max(-current))
+
+
 def wake(folder, vdd):
     folder = Path(folder)
     operating_point_log(folder / "run.log")
@@ -273,39 +298,39 @@ def wake(folder, vdd):
         last_read[word] = edge
     errors = sum(wrong_bits(trace, edge + 1, word_value(word), vdd) for word, edge in last_read.items())
 
-    written = word_value(ENTRY_WORD) ^ MASK
-    second_clocks = first_capture(trace, SECOND_WAKE_EDGE, written, vdd)
-    entry_errors = wrong_bits(trace, SECOND_CAPTURE_EDGE, written, vdd)
-
-    # the headers open in the first half clock; the first precharge of the bitlines that
-    # retention left low comes at the falling edge and is taken apart
-    header_peak = wake_peak = 0.0
-    for edge in (WAKE_EDGE, SECOND_WAKE_EDGE):
-        start = edge_ns(edge) * 1e-9
-        _, current = trace.window("i(vsupply)", start, start + PERIOD_NS / 2 * 1e-9)
-        header_peak = max(header_peak, float(np.max(-current)))
-        _, current = trace.window("i(vsupply)", start, edge_ns(edge + PEAK_WINDOW_EDGES) * 1e-9)
-        wake_peak = max(wake_peak, float(np.max(-current)))
-
+    header_peak, wake_peak = header_peaks(trace, WAKE_EDGE)
     seconds = edge_ns(WAKE_EDGE) * 1e-9
-    return {"clocks": clocks, "errors": errors + entry_errors, "entry_errors": entry_errors,
-            "second_clocks": second_clocks, "vdda_wake_v": trace.at("xmac.vdda", seconds),
+    return {"clocks": clocks, "errors": errors,
+            "vdda_wake_v": trace.at("xmac.vdda", seconds),
             "vddp_wake_v": trace.at("xmac.vddp", seconds), "peak_ma": header_peak * 1e3,
             "wake_peak_ma": wake_peak * 1e3,
             "vddp_settle_ns": settle_time(trace, vdd, WAKE_EDGE)}
 
 
+def entry(folder, vdd):
+    """The write registered at the entry edge, read back after retention and a second wake."""
+    folder = Path(folder)
+    operating_point_log(folder / "run.log")
+    trace = Trace(folder / "entry.dat")
+    written = word_value(ENTRY_WORD) ^ MASK
+    clocks = first_capture(trace, SECOND_WAKE_EDGE, written, vdd)
+    errors = wrong_bits(trace, SECOND_CAPTURE_EDGE, written, vdd)
+    header_peak, wake_peak = header_peaks(trace, SECOND_WAKE_EDGE)
+    return {"errors": errors, "clocks": clocks,
+            "peak_ma": header_peak * 1e3, "wake_peak_ma": wake_peak * 1e3}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m basram.retention", description="figures of the retention benches")
-    parser.add_argument("bench", choices=["hold", "standby", "wake"])
+    parser.add_argument("bench", choices=["hold", "standby", "wake", "entry"])
     parser.add_argument("folder", help="the run folder that the deck wrote")
-    parser.add_argument("--vdd", type=float, help="supply of the run in volts (wake)")
+    parser.add_argument("--vdd", type=float, help="supply of the run in volts (wake, entry)")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.bench == "wake":
+        if arguments.bench in ("wake", "entry"):
             if not arguments.vdd or arguments.vdd <= 0:
-                raise DataError("wake needs --vdd")
-            figures = wake(arguments.folder, arguments.vdd)
+                raise DataError(f"{arguments.bench} needs --vdd")
+            figures = {"wake": wake, "entry": entry}[arguments.bench](arguments.folder, arguments.vdd)
         else:
             figures = {"hold": hold, "standby": standby}[arguments.bench](arguments.folder)
         print_figures(figures)

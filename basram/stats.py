@@ -40,11 +40,19 @@ def load_table(path):
 
 
 def column(table, name):
-    """Look a node up as name or v(name)."""
-    for key in (name.lower(), f"v({name.lower()})"):
-        if key in table:
-            return table[key]
-    raise DataError(f"no column {name}")
+    """Look a node up as name or v(name), in the schematic's hierarchy or in an extracted cell's.
+
+    An extracted cell is flat, so xa.xsa.st inside a drawn xa is written xa.xsa_st. Every split of
+    the path is tried, and a name found in more than one form is an error.
+    """
+    parts = name.lower().split(".")
+    forms = [".".join(parts)] + [".".join(parts[:depth]) + "." + "_".join(parts[depth:]) for depth in range(1, len(parts) - 1)]
+    found = [key for form in forms for key in (form, f"v({form})") if key in table]
+    if len(found) > 1:
+        raise DataError(f"node {name} is found as {', '.join(found)}")
+    if not found:
+        raise DataError(f"no column {name}")
+    return table[found[0]]
 
 
 def summary(values, k=4.0):

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading it and working cases by hand against
-the specification and the kit. A second reading of the plan added three cases (R11 to R13). The
+the specification and the kit. A second reading of the plan added three cases (R11 to R13), and a
+review of the first cut of the macro added R14 to R21. The
 table keeps each finding with its failing case, the fix and the run that covers it. Where the run
 is not built yet, the item is on the open list in ``signoff/pending``.
 
@@ -60,7 +61,8 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - moderate
      - ctrl takes ready through a latch that is open while clk is low, so the access registered at
        the entry edge always completes. Co-simulation delays are 0.2 ns.
-     - wake, second case (a write at the entry edge, read back after a second wake).
+     - entry at ss, own row entry_write (a write at the entry edge, read back after retention and
+       a second wake).
    * - R7
      - The periphery header charging 5 to 7 pF in under 1 ns draws 60 to 100 mA through the supply
        inductance.
@@ -108,3 +110,68 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - Loss is defined on vdda, which the model computes as vdd less the clamp drop in sleep. hold
        sweeps the rail down and prints the loss voltage and the clamp drop at each corner.
      - hold (loss_vdda_v, clamp_drop_v). The model is not built yet.
+   * - R14
+     - ``pre_n`` and ``wsel`` couple the floating bitlines up to 300 mV above vdd, so the rsnm
+       bench, which reads with its bitlines at vdd, holds read SNM and read flips under a milder
+       condition than the macro applies.
+     - serious
+     - Precharge is a pulse of five stages after each access, and weak always-on keepers
+       (0.42/0.5 um pfet on every bitline) hold the bitlines at vddp for the rest of the cycle, so
+       no precharge gate moves near the next wordline. The rsnm bench reads with its bitlines
+       25 mV above the rail.
+     - pattern (``bl_over_mv``, the highest bitline level at wordline rise over the supply, at
+       every corner) and rsnm (``bitline_over_mv``). The note Self-timed read cycle gives the
+       levels before and after.
+   * - R15
+     - The wordline stays high for the whole high phase of the clock (about 10 ns), while the
+       rsnm read pulse is 4 ns, so a cell whose low node creeps can pass rsnm and flip in use.
+     - serious
+     - The wordline now ends from the sense timing (R17), about 2 to 3 ns, and the rsnm read pulse
+       is 6 ns.
+     - rsnm prints ``read_pulse_ns`` beside the flips, and access prints the macro's
+       ``wl_pulse_ns`` at every corner.
+   * - R16
+     - One whole sign-off took 358 run-minutes, about three hours on a 2-core machine, beyond
+       CI's limit.
+     - serious
+     - The entry case of the wake bench moved to a bench of its own at ss, and the planted
+       bitcell fault aimed at the write-margin bench. A looser step control (trtol=15, TMAX 1 ns)
+       cut a whole-macro run by a quarter but changed the pattern result, so it is not used
+       (design notes, Whole-macro simulation time).
+     - The CPU table in the README and the clean-clone CI run. The sum is still above 200 CPU
+       minutes, so ``ci_time`` stays on the open list with its figure.
+   * - R17
+     - The read is full swing and the wordline pulse lasts the clock's high phase, so precharge
+       restores 32 full-swing bitlines after every read (6.9 mA peak, 8.6 mA after wake).
+     - moderate
+     - A stop latch in ctrl, set two stages after ``sae`` and cleared while the clock is low, ends
+       ``wl_en`` for reads and writes alike.
+     - pattern (``peak_ma``, ``charge_read_pc``, ``charge_write_pc``) and wake (``peak_ma``,
+       ``wake_peak_ma``) at every corner.
+   * - R18
+     - The access bench runs on ideal rails, so the header's drop under the precharge current of
+       16 slices never reaches the read path.
+     - moderate
+     - The access bench is fed through ``basram_pswitch`` from a supply behind 1 ohm and 1 nH,
+       with the other slices' bitlines as a lumped load precharged from vddp.
+     - access at every corner.
+   * - R19
+     - The registers race the decoder replica fastest at ff, 0 C, 1.95 V, where no bench ran.
+     - moderate
+     - The access bench prints the margin from the last register output to ``wl_en`` under
+       mismatch, with an own row, and the crossings run includes ff, 0 C, 1.95 V.
+     - access (``reg_margin_ns``, own row) and the note Crossings.
+   * - R20
+     - The top netlist gives vddp and vdda no rail capacitance beyond device junctions.
+     - minor
+     - The slice's own rails come from its extraction. The n-well junctions of the array and the
+       periphery are added in the top netlist as the kit's well diode, with the areas of the
+       drawn slice, and 50 fF of rail metal outside the slices.
+     - wake (``vddp_settle_ns``, ``peak_ma``) and standby.
+   * - R21
+     - pattern.sp, march.sp, access_loads.spice and sense_amps.spice are generated but do not say
+       so in their first lines.
+     - minor
+     - Every generated netlist and deck says so in its first comment line, and
+       ``make check-generated`` compares each with a fresh copy.
+     - ``make check-generated`` in CI.

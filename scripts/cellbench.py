@@ -14,12 +14,16 @@ ROW_CELLS = 32
 SWEEP_STEP = 0.005
 SOURCE_OHMS = 200
 
-# read timing in ns; the wordline pulse is cut to 4 ns because the disturb peaks in its first
-# nanosecond and the bitline on the 0 side is low well before it ends
+# read timing in ns; the wordline pulse outlasts the macro's longest one at 50 MHz (2.8 ns at
+# ss, 1.5 V in the access bench), so a cell whose low node creeps has the whole stress
 PRECHARGE_OFF = 1.0
 WORDLINE_ON = 1.5
-WORDLINE_WIDTH = 4.0
-READ_END = 7.5
+WORDLINE_WIDTH = 6.0
+READ_END = 9.5
+
+# read-disturb bitlines stand this far above the rail, more than the highest bitline level over
+# vdda at wordline rise that the pattern runs print (bl_over_mv, 47 mV at tt, 1.5 V)
+BITLINE_LIFT = 0.075
 READ_STEP = 0.02
 READ_MAX_STEP = 0.05
 EDGE = 0.2
@@ -65,7 +69,7 @@ def _inverter(name, input_node, output, nmos_width, pmos_width, supply="rail"):
     return [device("nfet", "0", nmos_width), device("pfet", supply, pmos_width)]
 
 
-def read_array(access, cells=CELLS, width=WORDLINE_WIDTH):
+def read_array(access, cells=CELLS, width=WORDLINE_WIDTH, lift=0.0):
     """Cells read with precharge, wordline drivers and the bitline load of a column of 8."""
     rows = cells // ROW_CELLS
     idle_width = access["w"] * OTHER_CELLS
@@ -78,7 +82,8 @@ def read_array(access, cells=CELLS, width=WORDLINE_WIDTH):
              f"rwordline wordline_source wordline_in {SOURCE_OHMS}",
              f"vprecharge precharge_source 0 pwl(0 0 {PRECHARGE_OFF}n 0 {PRECHARGE_OFF + EDGE:g}n {{vdd}} "
              f"{wordline_off + 0.5}n {{vdd}} {wordline_off + 0.5 + EDGE:g}n 0)",
-             f"rprecharge precharge_source precharge_in {SOURCE_OHMS}"]
+             f"rprecharge precharge_source precharge_in {SOURCE_OHMS}",
+             f"vbitline_rail bitline_rail 0 {{vdd + {lift:g}}}"]
     for row in range(rows):
         lines += _inverter(f"wd{row}a", "wordline_in", f"wlb{row}", 0.84, 1.68)
         lines += _inverter(f"wd{row}b", f"wlb{row}", f"wl{row}", 2.0, 4.0)
@@ -92,12 +97,12 @@ def read_array(access, cells=CELLS, width=WORDLINE_WIDTH):
         lines.append(f"xc{index} bl{index} blb{index} wl{row} rail 0 basram_bitcell")
         for side in ("bl", "blb"):
             node = f"{side}{index}"
-            lines.append(f"xp{node} {node} pre_n{row} rail rail sky130_fd_pr__pfet_01v8 "
+            lines.append(f"xp{node} {node} pre_n{row} bitline_rail bitline_rail sky130_fd_pr__pfet_01v8 "
                          "w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
             lines.append(f"xi{node} {node} 0 rail 0 sky130_fd_pr__nfet_01v8 w={idle_width:g} l={access['l']:g} "
                          f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
             lines.append(f"c{node} {node} 0 {BITLINE_WIRE}")
-        lines.append(f"xe{index} bl{index} pre_n{row} blb{index} rail sky130_fd_pr__pfet_01v8 "
+        lines.append(f"xe{index} bl{index} pre_n{row} blb{index} bitline_rail sky130_fd_pr__pfet_01v8 "
                      "w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
     return lines
 
@@ -148,10 +153,10 @@ def rsnm_deck(access, cells=CELLS):
              ".csparam rail_level = {vdd}",
              "",
              "vrail rail 0 {vdd}"]
-    lines += butterfly(cells) + read_array(access, cells)
+    lines += butterfly(cells) + read_array(access, cells, lift=BITLINE_LIFT)
     lines += states(cells)
     sweep_names = "sweep rail " + " ".join(f"a{index} b{index}" for index in range(cells))
-    lines += save(f"{sweep_names} {storage_nodes(cells)}")
+    lines += save(f"{sweep_names} wl0 bl0 {storage_nodes(cells)}")
     lines += ["",
               ".control",
               "set wr_singlescale",
@@ -160,6 +165,13 @@ def rsnm_deck(access, cells=CELLS):
               f"wrdata butterfly.txt {sweep_names}",
               f"tran {READ_STEP}n {READ_END}n 0 {READ_MAX_STEP}n",
               f"wrdata read.txt rail {storage_nodes(cells)}",
+              "let half_rail = rail_level / 2",
+              "meas tran read_pulse trig v(wl0) val=$&half_rail rise=1 targ v(wl0) val=$&half_rail fall=1",
+              "meas tran bitline_start find v(bl0) at=" + f"{WORDLINE_ON}n",
+              "let read_pulse_ns = read_pulse * 1e9",
+              "let bitline_over_mv = (bitline_start - rail_level) * 1000",
+              'echo "read_pulse_ns = $&read_pulse_ns"',
+              'echo "bitline_over_mv = $&bitline_over_mv"',
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

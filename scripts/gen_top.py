@@ -7,17 +7,31 @@ from pathlib import Path
 BITS = 16
 ROWS = 8
 
-# estimated wire loads in fF, from an array about 100 um wide and 40 um tall
-WORDLINE_FF = 25
-CONTROL_FF = 15
-BITLINE_FF = 8
+# estimated wire loads in fF; the bitlines, rails and the lines that run across the array are in
+# the extracted slice, so only the wire from rowdec and ctrl to the array's edge is added here
+WORDLINE_FF = 3
+CONTROL_FF = 5
 ADDRESS_FF = 10
 LOCAL_FF = 3
 PIN_FF = 5
+RAIL_FF = 50
+
+# n-well junctions on the rails as the kit's well diode (area um2, perimeter um), which the slice's
+# capacitance extraction leaves out; 16 slices abut, so each band runs 118.7 um across the array
+ARRAY_WELL = (154.3, 240.0)
+SLICE_PERIPHERY_WELLS = ((328.9, 243.0), (1174.1, 257.2))
+# ctrl, rowdec and the iobits are not drawn yet: about 380 um of pfet width on vddp, taken at
+# 2 um2 of well for each um of width
+LOGIC_WELL = (760.0, 400.0)
 
 
 def wire(name, node, femto):
     return f"c{name} {node} vss {femto}f"
+
+
+def well(name, rail, area_perimeter):
+    area, perimeter = area_perimeter
+    return f"x{name} vss {rail} sky130_fd_pr__model__parasitic__diode_pd2nw area={area:g} perim={perimeter:g}"
 
 
 def netlist():
@@ -29,6 +43,11 @@ def netlist():
              ".include basram_colslice.spice", ".include basram_iobit.spice", "",
              ".subckt basram " + " ".join(pins), "",
              "* power switch", "xpsw periph_on array_on vdd vddp vdda vss basram_pswitch", "",
+             "* rails, metal outside the slices and n-well junctions",
+             wire("vddp", "vddp", RAIL_FF), wire("vdda", "vdda", RAIL_FF)]
+    lines += [well(f"well_array{row}", "vdda", ARRAY_WELL) for row in range(ROWS)]
+    lines += [well(f"well_slices{band}", "vddp", band_well) for band, band_well in enumerate(SLICE_PERIPHERY_WELLS)]
+    lines += [well("well_logic", "vddp", LOGIC_WELL), "",
              "* control",
              "xctrl clk ce we a0 a1 a2 a3 ready ra1 ra2 ra3 wl_en pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen sae dclk vddp vss basram_ctrl"]
     lines += [wire(net, net, ADDRESS_FF) for net in ("ra1", "ra2", "ra3", "wl_en")]
@@ -40,8 +59,6 @@ def netlist():
         lines += ["", f"* bit {bit}",
                   f"xs{bit} {wordlines} pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen wd{bit} sae sa{bit} sab{bit} vddp vdda vss basram_colslice",
                   f"xio{bit} dclk din{bit} wd{bit} sa{bit} sab{bit} sae iso_n dout{bit} vddp vdd vss basram_iobit"]
-        # the bitlines are inside the slice, so their wire is reached by hierarchical name until the slice is drawn
-        lines += [wire(f"b{bit}_{line}", f"xs{bit}.{line}", BITLINE_FF) for line in ("bl0", "blb0", "bl1", "blb1")]
         lines += [wire(f"{net}{bit}", f"{net}{bit}", LOCAL_FF) for net in ("wd", "sa", "sab")]
         lines += [wire(f"{net}{bit}", f"{net}{bit}", PIN_FF) for net in ("din", "dout")]
     lines += ["", ".ends basram", ""]

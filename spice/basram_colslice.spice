@@ -22,7 +22,10 @@ xpl st sc vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=
 xplb sc st vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnt tail sae vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decides in about 200 ps at ss
 
-* output buffers, both low until the latch decides
+* output buffers
+* at ff the low bitline pulls its latch node below the buffer's threshold through the read mux
+* before sae, so the output on that side can rise early. It is the side the latch then decides
+* for, and the dout latch takes the outputs only while sae is high.
 xpo sa_out sc vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wire to the iobit
 xno sa_out sc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpob sa_outb st vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,6 +91,14 @@ xpe0 bl0 pre_n blb0 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpp1 bl1 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpp1b blb1 pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpe1 bl1 pre_n blb1 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bitline keepers, always on
+* precharge is a short pulse after each access, so the keepers hold the bitlines at vddp through
+* the idle time and bleed off what pre_n couples in as it rises, before the next wordline
+xk0 bl0 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 uA at ss, a fifth of a cell's read current
+xk0b blb0 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1 bl1 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1b blb1 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xsa bl0 blb0 bl1 blb1 rsel_n0 rsel_n1 pre_n sae sa_out sa_outb vddp vss basram_colslice_sa
 xwd bl0 blb0 bl1 blb1 wsel0 wsel1 wen din vddp vss basram_colslice_wd

@@ -190,8 +190,9 @@ xrp7 rp6 rp7 vddp vss basram_ctrl_inv_wn0p5_wp1
 xrp8 rp7 rp8 vddp vss basram_ctrl_inv_wn0p5_wp1
 xrp9 rp8 vddp vddp rep_n vddp vss basram_ctrl_nand3_wn0p84_wp0p42
 
-* wordline enable
-xwe1 rep_n acc_n wle_p vddp vss basram_ctrl_nor2
+* wordline enable, ended by the stop latch once the sense chain has run
+xgo acc stop_b go_n vddp vss basram_ctrl_nand2
+xwe1 rep_n go_n wle_p vddp vss basram_ctrl_nor2
 xwe2 wle_p wle_b vddp vss basram_ctrl_inv_wn0p5_wp1
 xwe3 wle_b wl_en vddp vss basram_ctrl_inv_wn1p5_wp3 $ rowdec enable gate, selects, two chains
 
@@ -215,6 +216,24 @@ xsd4 sd3 sd4 vddp vss basram_ctrl_inv_l0p43
 xsd5 sd4 sd5 vddp vss basram_ctrl_inv_l0p43
 xsd6 sd5 sd6 vddp vss basram_ctrl_inv_l0p43
 
+* stop delay, six stages past sd6
+* sae drives 16 tails and 32 iobit gates and rises slowly, so a stop taken two stages past sd6
+* ended wl_en before sae had crossed half supply at tt
+xsd7 sd6 sd7 vddp vss basram_ctrl_inv $ minimum, a light load on the last sense stage
+xsd8 sd7 sd8 vddp vss basram_ctrl_inv_l0p43
+xsd9 sd8 sd9 vddp vss basram_ctrl_inv_l0p43
+xsd10 sd9 sd10 vddp vss basram_ctrl_inv_l0p43
+xsd11 sd10 sd11 vddp vss basram_ctrl_inv_l0p43
+xsd12 sd11 sd12 vddp vss basram_ctrl_inv_l0p43
+
+* stop latch, set by sd12 and cleared while the clock is low
+* a write has the same wordline window as a read
+xst1 sd12 sd_end_b vddp vss basram_ctrl_inv
+xst2 sd_end_b hold_n stop vddp vss basram_ctrl_nand2
+xst3 stop rep_b hold_n vddp vss basram_ctrl_nand2
+xst4 stop stop_b vddp vss basram_ctrl_inv
+xst5 rep_n rep_b vddp vss basram_ctrl_inv
+
 * read window, closes the mux a few stages before sae fires
 xrw1 wl_en we_n sd3 rw_n vddp vss basram_ctrl_nand3
 xrw2 rw_n rw vddp vss basram_ctrl_inv_wn0p5_wp1
@@ -231,14 +250,20 @@ xse2 se1 se2 vddp vss basram_ctrl_inv
 xse3 se2 se3 vddp vss basram_ctrl_inv_wn0p75_wp1p5
 xse4 se3 sae vddp vss basram_ctrl_inv_wn2p5_wp5 $ 16 tails and 32 iobit gates, a fast edge fires every slice together
 
-* precharge once the wordline, selects and sae are down, off at the rising edge
-* long stages delay the start about 1 ns past wl_en
+* precharge pulse once the wordline, selects and sae are down
+* the pulse lasts from pq5 to pq10, and the slice's keepers hold the bitlines after it, so no
+* precharge gate moves near the next rising edge to couple the bitlines above vddp
 xpq1 wl_en pq1 vddp vss basram_ctrl_inv_l0p35
 xpq2 pq1 pq2 vddp vss basram_ctrl_inv_l0p35
 xpq3 pq2 pq3 vddp vss basram_ctrl_inv_l0p35
 xpq4 pq3 pq4 vddp vss basram_ctrl_inv_l0p35
 xpq5 pq4 pq5 vddp vss basram_ctrl_inv_l0p35
-xpr1 ckb pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
+xpq6 pq5 pq6 vddp vss basram_ctrl_inv_l0p35
+xpq7 pq6 pq7 vddp vss basram_ctrl_inv_l0p35
+xpq8 pq7 pq8 vddp vss basram_ctrl_inv_l0p35
+xpq9 pq8 pq9 vddp vss basram_ctrl_inv_l0p35
+xpq10 pq9 pq10 vddp vss basram_ctrl_inv_l0p35
+xpr1 pq10 pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
 xpr2 pr_n pr vddp vss basram_ctrl_inv_wn1_wp2
-xpr3 pr pre_n vddp vss basram_ctrl_inv_wn3_wp6 $ 144 precharge gates, off within 0.7 ns of the edge
+xpr3 pr pre_n vddp vss basram_ctrl_inv_wn3_wp6 $ 144 precharge gates
 .ends basram_ctrl

@@ -138,27 +138,19 @@ def test_hold_without_run_files_fails(tmp_path):
 
 import numpy as np  # noqa: E402
 
-from basram.retention import (ENTRY_WORD, MASK, SECOND_WAKE_EDGE, WAKE_EDGE, edge_ns, macro_cells,  # noqa: E402
-                              standby, wake, wake_reads, word_value)
+from basram.retention import (ENTRY_EDGE, ENTRY_WORD, LAST_CAPTURE_EDGE, MASK, SECOND_WAKE_EDGE, WAKE_EDGE,  # noqa: E402
+                              edge_ns, entry, macro_cells, standby, wake, wake_reads, word_value)
 
 VDD = 1.8
 
 
-def wake_table(path, capture_delay=4, swap=None, peak=(3e-3, 3e-3), settle_ns=12.0):
-    """A wake.dat whose dout follows the schedule, each read showing up capture_delay edges after the wake."""
-    time = np.arange(0.0, edge_ns(SECOND_WAKE_EDGE + 6), 0.05) * 1e-9
+def trace_table(path, name, last_edge, shown, wakes, settle_ns=12.0, swap=None):
+    """A wrdata table whose dout shows each (edge, word) from 5 ns after that edge, with vddp
+    ramping up after each (wake edge, header peak)."""
+    time = np.arange(0.0, edge_ns(last_edge + 1), 0.05) * 1e-9
     words = np.zeros(time.size, dtype=int)
-    shift = capture_delay - 4
-
-    def show(edge, word):
-        start = (edge_ns(edge + shift) + 5.0) * 1e-9
-        words[time >= start] = word
-
-    for edge, word in wake_reads():
-        if edge >= WAKE_EDGE + 3:
-            show(edge, word_value(word))
-    show(SECOND_WAKE_EDGE - 5, 0)
-    show(SECOND_WAKE_EDGE + 3, word_value(ENTRY_WORD) ^ MASK)
+    for edge, word in shown:
+        words[time >= (edge_ns(edge) + 5.0) * 1e-9] = word
     columns = {"time": time}
     for bit in range(16):
         lane = swap.get(bit, bit) if swap else bit
@@ -167,7 +159,7 @@ def wake_table(path, capture_delay=4, swap=None, peak=(3e-3, 3e-3), settle_ns=12
     periph_on = np.zeros(time.size)
     vddp = np.zeros(time.size)
     current = np.full(time.size, -1e-4)
-    for edge, height in zip((WAKE_EDGE, SECOND_WAKE_EDGE), peak):
+    for edge, height in wakes:
         on = (edge_ns(edge) + 0.2) * 1e-9
         periph_on[time >= on] = VDD
         ramp = np.clip((time - on) / (settle_ns * 1e-9), 0, 1)
@@ -182,14 +174,27 @@ def wake_table(path, capture_delay=4, swap=None, peak=(3e-3, 3e-3), settle_ns=12
     rows = np.column_stack([columns[name] for name in names])
     path.mkdir(exist_ok=True)
     (path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
-    np.savetxt(path / "wake.dat", rows, header=" ".join(names), comments="")
+    np.savetxt(path / name, rows, header=" ".join(names), comments="")
     return path
+
+
+def wake_table(path, capture_delay=4, swap=None, peak=3e-3, settle_ns=12.0):
+    """A wake.dat whose dout follows the schedule, each read showing up capture_delay edges after the wake."""
+    shift = capture_delay - 4
+    shown = [(edge + shift, word_value(word)) for edge, word in wake_reads() if edge >= WAKE_EDGE + 3]
+    return trace_table(path, "wake.dat", LAST_CAPTURE_EDGE, shown, [(WAKE_EDGE, peak)], settle_ns, swap)
+
+
+def entry_table(path, written=None, capture_delay=4, peak=3e-3):
+    """An entry.dat that shows the written word capture_delay edges after the second wake."""
+    word = word_value(ENTRY_WORD) ^ MASK if written is None else written
+    shown = [(SECOND_WAKE_EDGE - 5, 0), (SECOND_WAKE_EDGE + capture_delay - 1, word)]
+    return trace_table(path, "entry.dat", SECOND_WAKE_EDGE + 6, shown, [(WAKE_EDGE, 1e-3), (SECOND_WAKE_EDGE, peak)])
 
 
 def test_wake_of_the_design(tmp_path):
     figures = wake(wake_table(tmp_path / "run"), VDD)
     assert figures["clocks"] == 4
-    assert figures["second_clocks"] == 4
     assert figures["errors"] == 0
     assert figures["peak_ma"] == pytest.approx(3.0)
     assert figures["wake_peak_ma"] == pytest.approx(5.0)
@@ -197,9 +202,9 @@ def test_wake_of_the_design(tmp_path):
     assert figures["vdda_wake_v"] == pytest.approx(1.3)
 
 
-@pytest.mark.parametrize("peak", [(2e-3, 4e-3), (4e-3, 2e-3)])
-def test_header_peak_of_either_wake(tmp_path, peak):
-    assert wake(wake_table(tmp_path / "run", peak=peak), VDD)["peak_ma"] == pytest.approx(4.0)
+@pytest.mark.parametrize("peak", [2e-3, 4e-3])
+def test_header_peak(tmp_path, peak):
+    assert wake(wake_table(tmp_path / "run", peak=peak), VDD)["peak_ma"] == pytest.approx(peak * 1e3)
 
 
 def test_one_more_count_reads_five(tmp_path):
@@ -229,12 +234,39 @@ def test_wake_without_table_fails(tmp_path):
         wake(tmp_path, VDD)
 
 
+def test_entry_of_the_design(tmp_path):
+    figures = entry(entry_table(tmp_path / "run"), VDD)
+    assert figures["errors"] == 0
+    assert figures["clocks"] == 4
+    assert figures["peak_ma"] == pytest.approx(3.0)
+
+
+def test_entry_dropped_write_fails(tmp_path):
+    with pytest.raises(DataError):
+        entry(entry_table(tmp_path / "run", written=word_value(ENTRY_WORD)), VDD)
+
+
+def test_entry_late_capture_reads_five(tmp_path):
+    assert entry(entry_table(tmp_path / "run", capture_delay=5), VDD)["clocks"] == 5
+
+
+def test_entry_edge_comes_after_ready():
+    assert ENTRY_EDGE == WAKE_EDGE + 3
+    assert SECOND_WAKE_EDGE > ENTRY_EDGE + 3
+
+
+def test_entry_without_table_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    with pytest.raises(DataError):
+        entry(tmp_path, VDD)
+
+
 def standby_files(path, drift, pattern_ok=True):
     names = ["time", "v(xmac.vdda)", "v(xmac.vddp)"]
     start = [0.0, 1.29, 0.05]
     for name, value in macro_cells().items():
         held = value if pattern_ok else 1 - value
-        names += [f"v({name}.q)", f"v({name}.qb)"]
+        names += [f"v({name}_q)", f"v({name}_qb)"]
         start += [1.29 * held, 1.29 * (1 - held)]
     end = list(start)
     end[0], end[1] = 4.05e-7, 1.29 + drift

@@ -36,6 +36,20 @@ def test_table_columns_by_node_name():
         column(table, "a7")
 
 
+def test_extracted_cell_nodes_by_schematic_name():
+    table = {"v(xa.xsa_st)": np.array([1.0, 2.0]), "v(xmac.xs0.xr0c0_q)": np.array([3.0, 4.0])}
+    assert column(table, "xa.xsa.st")[1] == pytest.approx(2.0)
+    assert column(table, "xmac.xs0.xr0c0.q")[0] == pytest.approx(3.0)
+    with pytest.raises(DataError):
+        column(table, "xa.xsa.sc")
+
+
+def test_node_in_two_forms_fails():
+    table = {"v(xa.xsa.st)": np.array([1.0]), "v(xa.xsa_st)": np.array([2.0])}
+    with pytest.raises(DataError):
+        column(table, "xa.xsa.st")
+
+
 @pytest.mark.parametrize("text", ["", " a b\n 1 2\n", " a b\n 1 2\n 3\n", " a b\n 1 x\n 3 4\n", " a a\n 1 2\n 3 4\n",
                                   " a b\n 1 nan\n 3 4\n"])
 def test_garbled_table_fails(tmp_path, text):

@@ -28,3 +28,52 @@ Six whole-macro runs in parallel on 8 cores each took about 25 minutes of wall t
 CPU minutes for one run alone, and each holds about 2.8 GB. With 21 whole-macro runs in the
 sign-off (15 pattern, march, standby and 5 wake), the whole-macro decks (pattern, march, wake)
 were moved to a TMAX of 0.5 ns to keep CI within its time limit.
+
+Step control of the whole-macro decks
+-------------------------------------
+
+The cost of a whole-macro run is its transient. On the first 20 cycles of the pattern deck at
+tt, 1.5 V (16 writes and 3 reads, the first cut's circuit, one ngspice thread each, several runs
+sharing the machine) the options gave:
+
+=========================================  ==========  ==========  ========
+options beside ``klu bypass=1``            timepoints  iterations  rejected
+=========================================  ==========  ==========  ========
+TMAX 0.5 ns (the first cut)                3969        16300       849
+trtol=15, TMAX 0.5 ns                      2940        12347       525
+trtol=15, TMAX 1 ns                        2861        12257       610
+trtol=15, TMAX 2 ns                        2782        12066       615
+trtol=15, no TMAX                          8682        29866       64
+trtol=15, reltol=2e-3, TMAX 0.5 ns         1852        8702        168
+=========================================  ==========  ==========  ========
+
+Without a TMAX ngspice limits the step to TSTEP (0.05 ns), which more than doubles the work.
+A reltol of 2e-3 moved the clock-to-dout time of one read by 0.35 ns, so it was dropped.
+ngspice started by hand without the compatibility mode that signoff sets (``ngbehavior=hsa``)
+spent 260 s expanding the netlist before the transient, against 12 s with it.
+
+Failure met
+-----------
+
+With trtol=15 and a TMAX of 1 ns the pattern deck at tt, 1.5 V read 160 wrong bits, where the
+same circuit with the first cut's step control read none. The waveforms showed that ``sae``
+never reached half the supply in five reads. The first version of the stop latch in ctrl was
+set two stages after ``sd6``, the stage that also starts ``sae``, and ``sae`` rises slowly because
+it drives 16 tails and 32 iobit gates. The latch ended ``wl_en`` while ``sae`` was still rising,
+so the sense pulse was a few hundred picoseconds at best and the larger steps lost it. The
+stop latch is now set six stages after ``sd6``, which leaves a sense pulse of 1.3 ns at ff and
+2.1 ns at ss (access bench, 1.5 V).
+
+The comparison was then made again on the mended circuit, the full 66-cycle pattern deck at tt,
+1.5 V, with the extracted slice, two runs side by side on the loaded machine
+(``signoff sim signoff/basram.toml pattern --corner tt --at vdd=1.5`` on two copies of the project):
+
+=================================  ======  ================  ==============  =========  ========
+step control                       errors  ``split_min_mv``  ``bl_over_mv``  peak (mA)  CPU (s)
+=================================  ======  ================  ==============  =========  ========
+TMAX 0.5 ns                        0       1337              40.6            3.56       1299
+trtol=15, TMAX 1 ns                16      1227              46.8            3.82       990
+=================================  ======  ================  ==============  =========  ========
+
+The looser step control still read one word wrong in all 16 bits, so it changes the result and
+is not used. The whole-macro decks keep ngspice's default truncation error and a TMAX of 0.5 ns.

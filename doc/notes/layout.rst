@@ -1,0 +1,170 @@
+Column slice layout
+===================
+
+Design
+------
+
+The column slice ``basram_colslice`` is drawn in Magic by ``layout/basram_colslice.tcl`` from the
+PDK's device generators (nfet_01v8 and pfet_01v8, no guard ring) and plain boxes, under the
+ordinary logic rules. ``make layout`` writes ``build/layout/basram_colslice.gds``.
+
+.. image:: ../colslice_layout.png
+
+The picture is turned a quarter, so the array is on the left and the periphery on the right.
+
+=================  ================  ==========
+cell               size (um)         area (um2)
+=================  ================  ==========
+``basram_bitcell``  3.71 x 4.00       14.84
+``basram_colslice`` 7.42 x 65.53      486.2
+=================  ================  ==========
+
+The slice is two cells wide and abuts its neighbours side by side. Three slices placed at a
+pitch of 7.42 um pass both DRC decks with no violation.
+
+Bitcell
+-------
+
+The bitcell is drawn once and placed 16 times, 8 rows of 2 columns. Each half has its access,
+pull-down and pull-up devices stacked from the wordline upwards, with the pull-ups in an n-well
+band along the top of the cell. The drains of each half are joined in li1 below the ``vss`` rail
+and in metal1 above it. Each gate is reached in li1 that passes under the metal1 of the other
+storage node, at two heights, so the two cross-couplings never meet. Every cell has its own
+substrate and n-well tap.
+
+=============  =======  ======================================
+net            layer    run
+=============  =======  ======================================
+``wl``         metal1   edge to edge across the cell
+``vss``        metal1   edge to edge, and a metal2 strap
+``vdda``       metal1   edge to edge, and a metal2 strap
+``bl``, ``blb``  metal2   edge to edge along the column
+=============  =======  ======================================
+
+The devices keep 0.105 um from each side of the cell, so the p implants of the pull-ups in
+abutting cells stay the 0.38 um apart that psdm.1 asks for.
+
+Periphery
+---------
+
+The periphery is placed below the array in rows. Each row is a few strips of fingers abutted on
+shared contacts. Gate contacts sit on one side of a strip and are joined by metal1 lines at
+fixed levels 0.5 um apart. Sources and drains are taken on the other side to horizontal metal2
+bars, and the bars meet vertical metal3 lanes on a 0.63 um pitch. The bitlines move from
+metal2 to their lanes at the lower edge of the array.
+
+From the array downwards the rows hold:
+
+#. the bitline keepers, whose gates sit on the array's ``vss`` rail,
+#. precharge and equalize, with ``pre_n`` across the slice,
+#. the read mux, with ``rsel_n0`` and ``rsel_n1`` across the slice,
+#. the latch pull-ups, the sense node precharge and the write driver's cross-coupled pull-ups,
+#. the write mux, 3 um fingers, with ``wsel0`` and ``wsel1`` across the slice,
+#. the write driver's pull-down pair,
+#. the sense amplifier's input pair in two rows, with the tail beside the second row and
+   ``sae`` across the slice between them,
+#. the output buffers and the write driver's logic, each nfet and its pfet on one poly gate,
+   with ``wen`` across the slice.
+
+The control lines, the wordlines and the rails (``vddp``, ``vdda``, ``vss``) all run edge to
+edge, so abutting slices join them. The 6 um write mux and driver devices are drawn as two
+fingers of 3 um each, and the 2 um tail as two of 1 um. LVS merges the parallel fingers.
+
+Ports
+-----
+
+All ports are labelled on metal in the top cell.
+
+=========================================  =======  ===========================================
+port                                       layer    place
+=========================================  =======  ===========================================
+``wl0`` to ``wl7``                         metal1   the wordline of each row, on the array
+``pre_n``, ``rsel_n0``, ``rsel_n1``        metal1   gate lines across the slice
+``wsel0``, ``wsel1``, ``sae``, ``wen``     metal1   gate lines across the slice
+``din``                                    metal3   lane at the lower edge, x = 6.65 um
+``sa_out``, ``sa_outb``                    metal2   wires at the lower edge, x = 0.33 and 1.21 um
+``vdda``                                   metal1   the rail of the first row of cells
+``vss``                                    metal1   the rail just below the array
+``vddp``                                   metal1   the rail at the lower edge
+=========================================  =======  ===========================================
+
+Matching
+--------
+
+The input pair of the sense amplifier is a common centroid over two rows. Each row is one
+strip of two 1/0.45 um fingers that share the tail contact. The first row holds ``xnlb`` then
+``xnl``, and the second row ``xnl`` then ``xnlb``, so each device has one finger on each
+diagonal, and each latch node has one end contact in each row. Dummy poly of the same length
+lies 0.08 um beyond both ends of both rows.
+
+The pull-down pair of the write driver is one strip of four 3 um fingers in the order
+``gt gc gc gt``, with the ``wbl`` contacts at both ends and ``wblb`` in the middle, and dummy
+poly beyond both ends. The cross-coupled pull-ups of the driver share their ``vddp`` contact.
+
+Verification
+------------
+
+The configuration ``signoff/basram_colslice.toml`` runs DRC (the PDK's KLayout deck and Magic's
+full rules), LVS against ``spice/basram_colslice.spice`` and a capacitance-only extraction, and
+simulates the extracted slice in ``benches/colslice.sp``. The testbench writes a 0 into word 0
+and a 1 into word 1, reads both back and counts wrong outputs. Its figure is the time from
+``sae`` at half the supply to the low latch node at a tenth of it, the worse of the two reads.
+The output inverter is not used for the figure because at ff the PMOS mux passes enough of the
+bitline swing to flip the output on the low side before ``sae`` rises. The ``dout`` latch
+samples on ``sae``, so the early edge does no harm.
+
+==================  ==========  ==================  =================  ======
+corner              supply (V)  schematic (ps)      extracted (ps)     errors
+==================  ==========  ==================  =================  ======
+tt, 27 C            1.8         72                  128                0
+ss, 0 C             1.5         139                 228                0
+ff, 70 C            1.95        44                  91                 0
+==================  ==========  ==================  =================  ======
+
+The extraction finds 189 fF of wiring, of which 11 fF is on ``st`` and 14 fF on ``sc``. The
+``sc`` side carries two long metal1 gate lines (to the latch pull-ups and to the output
+buffer) where ``st`` has short ones. This 3 fF difference is the largest systematic imbalance
+that the drawing adds to the latch.
+
+A full run of the configuration takes about 20 s.
+
+Failures met
+------------
+
+Port labels
+  The first LVS run refused the wordline and ``vdda`` labels, because they lay on shapes of the
+  bitcell and not of the top cell. A small metal patch is now painted under every label.
+
+Generator n-wells
+  Each generator pfet carries its own n-well, 0.31 um beyond its diffusion along the gate. The
+  first drawn n-well regions stopped 0.18 um beyond the diffusion, and the generator wells
+  stood out of them, which gave nwell.2a and n-well width errors. The drawn regions now cover
+  the generator wells.
+
+Well taps at the edge
+  The n-taps on the ``vddp`` rails were placed 0.2 um from the slice edge, where the n-well
+  ends, so they lacked their 0.18 um enclosure. They are now 0.6 um in from the edge.
+
+Staggered gate contacts
+  Adjacent fingers 0.44 um apart take their gate contacts at two levels. With the levels
+  0.45 um apart the corners of the two poly pads were 0.208 um apart, under poly.2. The gate
+  levels are now 0.5 um apart.
+
+Bitline landing
+  Where a bitline leaves the array, the metal2 landing of the via2 and that of the cell's via1
+  left notches under met2.2. One landing now covers both vias.
+
+``st`` drop in the logic rows
+  The drop from the ``st`` gate line to its lane sat 0.1 um from the ``wen_b`` via in metal2
+  and made a metal3 sliver beside the lane. The via1 and via2 of that drop are now offset
+  from each other, and a metal3 patch covers the lane's end.
+
+Abutment
+  Three slices placed side by side gave psdm.1 errors between the pull-ups of abutting cells,
+  0.17 um apart across the cell edge. A single slice did not show them, because Magic closes
+  implant gaps between the cells that it places when it writes the GDS. The cell was widened from 3.50 to 3.71 um with its devices
+  moved 0.105 um in from each side.
+
+Output edge before ``sae``
+  The first version of the testbench measured the delay to the output and found no crossing
+  at ff, because the output had already risen before ``sae``, as described above.
