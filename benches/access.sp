@@ -150,6 +150,14 @@ meas tran saep3 trig v(sae) val=$&half td=61n rise=1 targ v(sae) val=$&half td=6
 meas tran saep4 trig v(sae) val=$&half td=81n rise=1 targ v(sae) val=$&half td=81n fall=1
 meas tran saep5 trig v(sae) val=$&half td=101n rise=1 targ v(sae) val=$&half td=101n fall=1
 
+* sense nodes at the edge of each read, restored by the precharge pulse of the access before
+meas tran st_edge3 find v(xs.xsa.st) at=62n
+meas tran sc_edge3 find v(xs.xsa.sc) at=62n
+meas tran st_edge4 find v(xs.xsa.st) at=82n
+meas tran sc_edge4 find v(xs.xsa.sc) at=82n
+meas tran st_edge5 find v(xs.xsa.st) at=102n
+meas tran sc_edge5 find v(xs.xsa.sc) at=102n
+
 * dout late in each read cycle, stored values at the end
 meas tran dout3 find v(dout) at=80n
 meas tran dout4 find v(dout) at=100n
@@ -220,6 +228,7 @@ let tsae_ns = 1e9*max(tsae0, tsae1)
 let reg_margin_ns = 1e9*reg_margin
 let wl_pulse_ns = 1e9*max(max(max(wlp1, wlp2), max(wlp3, wlp4)), wlp5)
 let sae_pulse_ns = 1e9*min(min(saep3, saep4), saep5)
+let sense_min_mv = 1e3*min(min(min(st_edge3, sc_edge3), min(st_edge4, sc_edge4)), min(st_edge5, sc_edge5))
 let split_mv = 1e3*min(min(bl_r3 - blb_r3, blb_w5 - bl_w5), bl_w10 - blb_w10)
 let latch_split_mv = 1e3*min(min(st3 - sc3, sc4 - st4), st5 - sc5)
 let wl_glitch_mv = 1e3*max(max(max(wlx0, wlx1), max(wlx3, wlx4)), max(wlx6, wlx7))
@@ -229,5 +238,5 @@ let lo = 0.1*vsup
 let hi = 0.9*vsup
 * words 4 and 11 share rows with the written words and are only half-selected
 let read_errors = (dout3 lt hi) + (dout4 gt lo) + (dout5 lt hi) + (q5 gt lo) + (q10 lt hi) + (q4 gt lo) + (q11 lt hi)
-print tcq_ns tcq0_ns tcq1_ns twl_ns tsae_ns wl_pulse_ns sae_pulse_ns reg_margin_ns split_mv latch_split_mv wl_glitch_mv vddp_droop_mv supply_peak_ma read_errors
+print tcq_ns tcq0_ns tcq1_ns twl_ns tsae_ns wl_pulse_ns sae_pulse_ns sense_min_mv reg_margin_ns split_mv latch_split_mv wl_glitch_mv vddp_droop_mv supply_peak_ma read_errors
 .endc

@@ -8,8 +8,9 @@ ROWS = (2, 5)
 BITLINES = SLICES * 2
 
 # one bitline of the slice beyond what is instantiated here: six access drains, read and write mux
-# drains (7 fF, from a charge ramp on the slice's devices at tt) and 8 fF of wire as in the top netlist
-BITLINE_FF = 15
+# drains (7 fF, from a charge ramp on the slice's devices at tt) and 13 fF of wire, the mean of the
+# four bitlines of the extracted slice
+BITLINE_FF = 20
 
 
 def pfet(name, drain, gate, source, width, length, each_width):

@@ -251,8 +251,10 @@ xse3 se2 se3 vddp vss basram_ctrl_inv_wn0p75_wp1p5
 xse4 se3 sae vddp vss basram_ctrl_inv_wn2p5_wp5 $ 16 tails and 32 iobit gates, a fast edge fires every slice together
 
 * precharge pulse once the wordline, selects and sae are down
-* the pulse lasts from pq5 to pq10, and the slice's keepers hold the bitlines after it, so no
+* the pulse lasts from pq5 to pq16, and the slice's keepers hold the bitlines after it, so no
 * precharge gate moves near the next rising edge to couple the bitlines above vddp
+* pre_n carries 144 gates and the wire across the array, so a pulse of five stages left the
+* sense nodes of the drawn slice 0.85 V short of vddp at tt; eleven stages restore them
 xpq1 wl_en pq1 vddp vss basram_ctrl_inv_l0p35
 xpq2 pq1 pq2 vddp vss basram_ctrl_inv_l0p35
 xpq3 pq2 pq3 vddp vss basram_ctrl_inv_l0p35
@@ -263,7 +265,13 @@ xpq7 pq6 pq7 vddp vss basram_ctrl_inv_l0p35
 xpq8 pq7 pq8 vddp vss basram_ctrl_inv_l0p35
 xpq9 pq8 pq9 vddp vss basram_ctrl_inv_l0p35
 xpq10 pq9 pq10 vddp vss basram_ctrl_inv_l0p35
-xpr1 pq10 pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
+xpq11 pq10 pq11 vddp vss basram_ctrl_inv_l0p35
+xpq12 pq11 pq12 vddp vss basram_ctrl_inv_l0p35
+xpq13 pq12 pq13 vddp vss basram_ctrl_inv_l0p35
+xpq14 pq13 pq14 vddp vss basram_ctrl_inv_l0p35
+xpq15 pq14 pq15 vddp vss basram_ctrl_inv_l0p35
+xpq16 pq15 pq16 vddp vss basram_ctrl_inv_l0p35
+xpr1 pq16 pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
 xpr2 pr_n pr vddp vss basram_ctrl_inv_wn1_wp2
 xpr3 pr pre_n vddp vss basram_ctrl_inv_wn3_wp6 $ 144 precharge gates
 .ends basram_ctrl
