@@ -6,27 +6,28 @@ Design
 
 An access starts at the rising clock edge. ``wl_en`` rises after the decoder replica in ctrl, the
 selected wordline follows through rowdec, and ``sae`` fires at the end of the six-stage sense delay
-chain. Two more stages after ``sae`` set a stop latch, which ends ``wl_en``, so the wordline falls
-about 0.7 ns after ``sae`` at ss, 1.5 V. A write has the same window, since the stop latch does not
-depend on ``we``. The stop latch is cleared while the clock is low (``rep_n`` high), so it is ready
-for the next edge and ``wl_en`` can never rise twice in one cycle.
+chain. Six more stages past that chain set a stop latch, which ends ``wl_en``, so ``sae`` stays
+high for 1.3 to 2.1 ns and the wordline falls soon after it. A write has the same window, since
+the stop latch does not depend on ``we``. The stop latch is cleared while the clock is low
+(``rep_n`` high), so it is ready for the next edge and ``wl_en`` can never rise twice in one cycle.
 
 Precharge is a pulse. It starts five long stages after ``wl_en`` falls, when the wordline, the
-selects and ``sae`` are down, and lasts another five stages. Each bitline has a weak keeper
-(0.42/0.5 um pfet, gate on vss) that holds it at vddp for the rest of the cycle and finishes the
-restore where a full-swing bitline is still short of the rail after the pulse.
+selects and ``sae`` are down, and lasts another eleven stages. It restores the bitlines and the
+sense amplifier's latch nodes. Each bitline has a weak keeper (0.42/0.5 um pfet, gate on vss) that
+holds it at vddp for the rest of the cycle.
 
-=====================================  ========  ========  ========
-event after the clock edge (ns)        ss        tt        ff
-=====================================  ========  ========  ========
-selected wordline at half supply       1.65      1.33      1.09
-``sae`` at half supply                 3.20      2.63      2.18
-wordline pulse, half supply to half    2.83      2.32      1.93
-=====================================  ========  ========  ========
+=====================================  ========  ========  ========  ========  ========
+after the clock edge (ns)              ss        sf        tt        fs        ff
+=====================================  ========  ========  ========  ========  ========
+selected wordline at half supply       1.62      1.38      1.31      1.31      1.08
+``sae`` at half supply                 3.17      2.86      2.61      2.48      2.15
+``sae`` pulse, half supply to half     2.07      1.87      1.63      1.60      1.33
+wordline pulse, longest of the bench   3.73      3.44      3.07      2.88      2.48
+clock to dout                          4.15      3.69      3.39      3.23      2.74
+=====================================  ========  ========  ========  ========  ========
 
-The figures are from the access bench at 1.5 V on the schematic of the control, before the slice
-was extracted (``signoff sim signoff/basram.toml access --corner CORNER`` with a measure of the
-pulse added).
+The figures are from the access bench at 1.5 V with the extracted slice
+(``signoff sim signoff/basram.toml access --corner CORNER --samples 0``).
 
 Bitlines above the supply
 -------------------------
@@ -45,21 +46,46 @@ the step with a time constant near 1 ns. With the precharge pulse ending 13 ns b
 edge, the same keepers bring the bitlines back to vddp before the wordline rises. The highest level
 before the wordline fell to 0.1 to 0.2 mV above vdd at ss, tt, fs and ff, and the bitline stands
 6 to 7 mV above vdd as the wordline crosses half supply, from the wordline's own coupling through
-the access devices. The pattern runs print the highest bitline level at wordline rise as
-``bl_over_mv`` at every corner, and the rsnm bench reads with its bitlines 25 mV above the rail.
+the access devices. Those levels are from the schematic slice.
+
+With the slice extracted, the pattern runs print the highest level of any read or half-selected
+bitline over vdda as the wordline crosses half supply (``bl_over_mv``). It reads 40.6 mV at tt,
+1.5 V (the step-control comparison of the design notes, Whole-macro simulation time), larger than
+on the schematic because the extracted wordline wire couples into the bitlines it crosses and
+vdda dips under the access while the keepers hold the bitlines at vddp. The rsnm bench therefore
+reads with its bitlines 75 mV above the rail, and the README gives ``bl_over_mv`` at every corner.
 
 Wordline pulse and supply current
 ---------------------------------
 
-In the first cut the wordline stayed high for the whole high phase of the clock, about 10 ns, so
-the selected cell drove its bitline to 0 V and precharge restored 32 full-swing bitlines after
-every read, 6.9 mA at its peak at ff and 8.6 mA after wake. The rsnm bench also held its read for
-only 4 ns. With the stop latch the wordline lasts 1.9 to 2.8 ns at 1.5 V, and the rsnm read pulse
-of 6 ns outlasts it at every corner. The pattern runs print the peak supply current and the charge
-per read and per write access, and the wake runs the peak current in the first two clocks.
+In the first cut the wordline stayed high for the whole high phase of the clock, about 10 ns, and
+the rsnm bench held its read for only 4 ns. With the stop latch the wordline lasts 2.5 to 3.7 ns
+at 1.5 V, and the rsnm read pulse of 6 ns outlasts it at every corner. A column holds only eight
+cells, so the selected cell still discharges its bitline fully before ``sae``, and the self-timed
+wordline does not cut the precharge charge of a read. The pattern runs print the peak supply
+current and the charge per read and per write access, and the wake runs the peak current in the
+first two clocks. No precharge pulse comes at wake, because ``wl_en`` has not fallen, so the
+keepers charge the bitlines as vddp rises.
 
-The first stage of the stop path is a minimum inverter, so it adds little load to the last stage
-of the sense chain. Even so ``sae`` came 0.2 ns later at ss than in the first cut (3.17 ns against
-2.97 ns after the clock), and clock to dout rose from 3.80 to 4.22 ns at ss, 1.5 V, with the slice
-extracted and the bench fed through the power switch (``signoff sim signoff/basram.toml access
---corner ss``). That is within the plan's 5 ns budget and the specification's 8 ns.
+Clock to dout rose from 3.80 to 4.15 ns at ss, 1.5 V, against the first cut, with the slice
+extracted and the bench fed through the power switch. That is within the plan's 5 ns budget and
+the specification's 8 ns.
+
+Failures met
+------------
+
+Sense pulse lost
+  The first stop latch was set two stages past the sense chain. ``sae`` drives 16 tails and 32
+  iobit gates and rises slowly, so ``wl_en`` fell while ``sae`` was still rising and the sense
+  pulse lasted a few hundred picoseconds. The pattern deck at tt read 160 wrong bits with a looser
+  step control (trtol=15), and at ff, 0 C, 1.95 V it read five words wrong with the same step
+  control (the note Crossings). The stop latch is now set six stages past the chain.
+
+Sense nodes left low
+  The first precharge pulse lasted five stages. ``pre_n`` carries 144 gates and the wire across
+  the array, so it never reached 0 V inside that pulse, and the latch node on the low side of the
+  drawn slice's sense amplifier was left at 0.65 V instead of vddp (pattern deck at tt, 1.5 V,
+  with trtol=15, before the read of word 12). At the next read that node pulled its bitline down through the read mux, the
+  latch split at ``sae`` fell to 75 mV at sf, and one word read wrong in all 16 bits. With eleven
+  stages both latch nodes start every read within a few tens of millivolts of vddp, and the latch
+  split at sf is 394 mV (access bench, ``sense_min_mv`` and ``latch_split_mv``).

@@ -75,5 +75,9 @@ TMAX 0.5 ns                        0       1337              40.6            3.5
 trtol=15, TMAX 1 ns                16      1227              46.8            3.82       990
 =================================  ======  ================  ==============  =========  ========
 
-The looser step control still read one word wrong in all 16 bits, so it changes the result and
-is not used. The whole-macro decks keep ngspice's default truncation error and a TMAX of 0.5 ns.
+The looser step control still read one word wrong in all 16 bits. Its waveforms traced the
+miss to a sense amplifier latch node left at 0.65 V by a precharge pulse that was too short (note
+Self-timed read cycle, Failures met), a fault of the circuit that the default step control had
+passed by a small margin. The pulse was lengthened. The comparison was not repeated on the
+mended circuit, so the whole-macro decks keep ngspice's default truncation error and a TMAX of
+0.5 ns.

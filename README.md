@@ -4,7 +4,8 @@ basram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 with a retention mode
 frame-statistics buffer of an image-sensor chip. Every circuit is hand-written SPICE on the kit's
 nfet_01v8 and pfet_01v8, the sleep and wake sequencer is SystemVerilog, and the bitcell is sized by
 a Monte Carlo sweep of read SNM, write margin and read disturb under the kit's mismatch models.
-The macro runs from 1.5 to 1.95 V and 0 to 70 C on a 50 MHz clock.
+The macro runs from 1.5 to 1.95 V and 0 to 70 C on a 50 MHz clock. The column slice is drawn in
+Magic from the kit's device generators, and every bench that holds it simulates its extraction.
 
 The 256 cells are placed as 8 rows of 32 columns. Word w sits on row w[3:1], and its bit b in
 column 2b + w[0], so each output bit has one column slice of two columns, with one sense amplifier
@@ -22,8 +23,9 @@ and one write driver.
  +--v----+ |  +-----------------+ | header vdd->vddp, soft    |
  | rowdec| +->| 16 x colslice   | | header vdd->vdda          |
  | 3->8, |wl  | 8x2 cells, pre, | | NMOS diode clamp vdd->vdda|
- | WL drv|--->| mux, WD, SA     | +---------------------------+
- +-------+    +--------+--------+
+ | WL drv|--->| keepers, mux,   | +---------------------------+
+ +-------+    | WD, SA (drawn)  |
+              +--------+--------+
                        | sa_out, sa_outb [15:0]
               +--------v--------+
               | 16 x iobit      |---> dout[15:0] (0 while isolated)
@@ -72,23 +74,29 @@ printed there too and gate nothing.
 
 ## Setting up and running
 
-The machine needs ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and the `signoff`
-command, and Debian's `make` and `python3-venv`. Each of the two commands below makes its own
-Python environment in `build/venv` (numpy, pytest, matplotlib) on first use.
+The machine needs ngspice, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT` and the `signoff` command, and Debian's `make` and `python3-venv`. Each of the
+commands below makes its own Python environment in `build/venv` (numpy, pytest, matplotlib) on
+first use.
 
 ```
 make pattern    # the main job: checkerboard and its inverse on the whole macro at tt, 1.5 V
-make test       # the tests: generated files, pytest, then signoff run on the whole configuration
+make test       # the tests: generated files, pytest, the sequencer's test, the layout, then signoff run on every configuration
 ```
 
 `signoff` is a tool that the project needs. It is the project's sign-off, and only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list
 in `signoff/pending`, which CI prints on every run. `.ci/run` installs the Debian packages and
-calls `make test`.
+calls `make test`. There are two configurations: `signoff/basram.toml` (kind models) holds every
+row of the specification on the whole macro and its blocks, and `signoff/basram_colslice.toml`
+(kind analog) holds the drawn slice's DRC, LVS, extraction and its own row.
 
-Other targets: `make bench BENCH=rsnm CORNER=ss` runs one bench at one corner, `make march`,
-`make sequencer` runs the sequencer's own Icarus test, `make vmin` reruns the bitcell's Monte Carlo sweep (about 160 CPU minutes) and rewrites
-`doc/vmin.rst`, and `make generate` types out the generated netlists and decks again.
+Other targets: `make layout` draws the slice into `build/layout/basram_colslice.gds`,
+`make bench BENCH=rsnm CORNER=ss` runs one bench at one corner, `make march`, `make sequencer`
+runs the sequencer's own Icarus test, `make crossings` runs each block's shortest bench at the
+crossings of the ranges (about four CPU hours, outside CI, note Crossings), `make vmin` reruns the
+bitcell's Monte Carlo sweep (about 160 CPU minutes) and rewrites `doc/vmin.rst`, and
+`make generate` types out the generated netlists and decks again.
 
 ## Blocks
 
@@ -96,23 +104,47 @@ Other targets: `make bench BENCH=rsnm CORNER=ss` runs one bench at one corner, `
 |---|---|---|
 | basram_half | spice/basram_half.spice | one inverter of the cell and its access device: pull-up 0.42/0.5, pull-down 0.64/0.15, access 0.42/0.15 |
 | basram_bitcell | spice/basram_bitcell.spice | two half cells cross-coupled |
-| basram_colslice | spice/basram_colslice.spice | 16 cells, precharge and equalize, PMOS read mux, NMOS write mux, cross-coupled write driver, latch sense amplifier |
+| basram_colslice | spice/basram_colslice.spice, layout/basram_colslice.tcl | 16 cells, precharge and equalize, bitline keepers, PMOS read mux, NMOS write mux, cross-coupled write driver, latch sense amplifier |
 | basram_rowdec | spice/basram_rowdec.spice | static 3-to-8 NAND decoder, inverter-chain wordline drivers, wordline clamp on iso_n |
-| basram_ctrl | spice/basram_ctrl.spice | clock buffer, master-slave input registers, ready latch, decoder replica, selects, write enable, precharge, sense delay chain |
+| basram_ctrl | spice/basram_ctrl.spice | clock buffer, master-slave input registers, ready latch, decoder replica, selects, write enable, sense delay chain, stop latch, precharge pulse |
 | basram_iobit | spice/basram_iobit.spice | din register, dout latch set and reset by the sense amplifier, isolation gate on vdd |
 | basram_pswitch | spice/basram_pswitch.spice | soft-start periphery header, array header, diode-connected NMOS clamp |
-| basram | spice/basram.spice | top netlist with estimated wire loads, generated by scripts/gen_top.py |
+| basram | spice/basram.spice | top netlist with estimated wire loads and the rails' n-well junctions, generated by scripts/gen_top.py |
 | basram_seq | rtl/basram_seq.sv | sleep and wake sequencer, co-simulated through d_cosim with Icarus |
 
 The ports are those of the plan, with these differences. The sense amplifier gives both outputs
 (sa_out and sa_outb), which set and reset the dout latch in iobit. iobit holds the din register,
 so it also takes the buffered data clock dclk from ctrl and gives the registered data wd to the
-slice. ctrl gives the registered row address (ra1 to ra3) to rowdec. The bitline wire inside each
-slice is reached from the top netlist by hierarchical name until the slice is drawn.
+slice. ctrl gives the registered row address (ra1 to ra3) to rowdec.
 
 The sizes and their reasons are beside each device. The bitcell's sizes come from the Monte Carlo
 sweep recorded in Bitcell Vmin sweep (`doc/vmin.rst`), which gives Vmin 1.35 V against the specification's limits for
 the chosen cell ratio of 1.5.
+
+An access lasts from the rising edge until a stop latch in ctrl, set six stages past the sense
+delay chain, ends the wordline about 2.5 to 3.7 ns later at 1.5 V. Precharge is then a pulse of
+eleven stages, and weak keepers hold the bitlines at vddp for the rest of the cycle, so no
+precharge gate moves near the next wordline (design notes, Self-timed read cycle).
+
+## Layout
+
+![column slice](doc/colslice_layout.png)
+
+The column slice is drawn by `layout/basram_colslice.tcl`, a Magic script that places the kit's
+device generators and paints the wiring. The bitcell is drawn once and placed 16 times, and the
+sense amplifier's input pair and the write driver's pull-down pair are drawn as common centroids
+with dummy poly (design notes, Column slice layout).
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| basram_bitcell | 3.71 x 4.00 | 14.84 |
+| basram_colslice | 7.42 x 65.53 | 486.2 |
+
+The slice is two cells wide, and 16 slices abut side by side into an array about 119 um wide.
+Its configuration passes DRC in the kit's KLayout deck and Magic's full rules, matches
+`spice/basram_colslice.spice` in LVS (142 devices), and extracts 189 fF of wiring
+(`signoff run signoff/basram_colslice.toml` in the clean-clone run). The planted layout fault,
+the sense amplifier's second input row drawn with its gates in the first row's order, fails LVS.
 
 ## Sequencer
 
@@ -126,26 +158,31 @@ the chosen cell ratio of 1.5.
 
 All four outputs are active high, so the all-zero vector is retention, which is also the reset
 state. In retention the clamp holds vdda at vdd less its gate-source voltage at the array leakage.
+The wake bench starts in retention and reads all 16 words after the wake. The entry bench writes
+a word at the edge that samples sleep high, the first access after a wake, and reads it back
+after retention and a second wake.
 
 ## Benches
 
-| bench | circuit | figures | minutes a run |
-|---|---|---|---|
-| pattern | whole macro, checkerboard and its inverse, 66 clocks | errors, split_min_mv | 11 to 14 |
-| march | whole macro, a distinct word at every address and its inverse | errors, split_min_mv | 12 |
-| access | one slice with rowdec, ctrl and one iobit, the rest of the array as loads | tcq_ns | 0.2 |
-| rsnm | 256 half-cell pairs in read condition, then 256 cells read | snm_m4s_mv, flips | 1.4 to 1.7 |
-| wm | 256 cells, bitline lowered with the wordline on | wm_m4s_mv | 0.2 to 0.3 |
-| sense | 32 sense amplifiers and the weakest cell's split under mismatch | split_over_offset | 1.1 to 2.1 |
-| wpath | 256 cells written through ctrl, rowdec, driver and mux under mismatch | write_failures, bl_flip_worst_mv | 2.4 to 2.5 |
-| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V, rail swept down | snm_m4s_mv, snm_0v8_m4s_mv, loss_vdda_v | 3.4 to 4.5 |
-| standby | whole macro in retention, sequencer in d_cosim | idd_na | 1.7 |
-| wake | whole macro, sequencer in d_cosim, retention, wake, 16 reads, then a write at the entry edge and a second wake | clocks, errors, peak_ma | 12 to 14 |
+| bench | circuit | figures |
+|---|---|---|
+| pattern | whole macro, checkerboard and its inverse, 66 clocks | errors, split_min_mv, bl_over_mv, peak_ma, charge_read_pc, charge_write_pc |
+| march | whole macro, a distinct word at every address and its inverse | the same |
+| access | one slice with rowdec, ctrl and one iobit, the rest of the array as loads, fed through pswitch from 1 ohm and 1 nH | tcq_ns, wl_pulse_ns, sae_pulse_ns, reg_margin_ns, latch_split_mv, supply_peak_ma |
+| rsnm | 256 half-cell pairs in read condition, then 256 cells read with their bitlines 75 mV above the rail | snm_m4s_mv, flips, read_pulse_ns |
+| wm | 256 cells, bitline lowered with the wordline on | wm_m4s_mv |
+| sense | 32 sense amplifiers and the weakest cell's split under mismatch | split_over_offset |
+| wpath | 256 cells written through ctrl, rowdec, driver and mux under mismatch | write_failures, bl_flip_worst_mv |
+| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V, rail swept down | snm_m4s_mv, snm_0v8_m4s_mv, loss_vdda_v |
+| standby | whole macro in retention, sequencer in d_cosim | idd_na |
+| wake | whole macro, sequencer in d_cosim, retention, wake and 16 reads | clocks, errors, peak_ma, wake_peak_ma |
+| entry | whole macro, sequencer in d_cosim, a write at the entry edge, retention and a second wake | errors, clocks |
+| colslice | the drawn slice alone, a 0 and a 1 written and read (configuration basram_colslice) | decide_ps, errors |
 
-The minutes are the wall time of each single-thread ngspice run in the clean-clone run of
-`.ci/run`, with six runs sharing the machine. Every deck sets TSTEP and TMAX, feeds its inputs through a series resistance with 0.2 ns edges that
-change 0.5 ns after each rising edge, and loads dout with 20 fF. The pattern reads expect
-complementary consecutive words, so every checked read moves dout.
+Every deck sets TSTEP and TMAX, feeds its inputs through a series resistance with 0.2 ns edges
+that change 0.5 ns after each rising edge, and loads dout with 20 fF. The pattern reads expect
+complementary consecutive words, so every checked read moves dout. The benches that hold the
+slice (pattern, march, access, sense, wpath, standby, wake, entry) simulate its extraction.
 
 ## Simulation time
 
