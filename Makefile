@@ -103,7 +103,7 @@ build/layout/basram_colslice.gds: layout/basram_colslice.tcl
 clean:
 	rm -rf build
 
-# every block's shortest bench once at the crossings of the supply, temperature and process ranges; about 2 hours of CPU, outside CI
+# each block's shortest bench at the crossings of the ranges, about four CPU hours, outside CI
 .PHONY: crossings
 crossings: setup layout
 	$(PYTHON) scripts/crossings.py

@@ -59,3 +59,13 @@ ss, 0 C, 1.5 V      0           24.5 to 30.9          0.56
 Note that ``pre_n`` and ``wsel`` couple into the floating bitlines through the gate overlap of
 the precharge and mux devices as they rise, so a bitline can stand up to 300 mV above vdd
 (fs, 70 C, 1.5 V) until it is driven low or precharged again. That is below a junction turn-on.
+
+Bitline at the flip with the drawn slice
+----------------------------------------
+
+With the drawn slice extracted and the bitline keepers added, the worst bitline level at the flip
+rose to 87.6 and 92.4 mV in the two samples at fs, 70 C, 1.5 V (clean-clone sign-off run), against
+the 50 mV budget, while every cell was still written within 0.79 ns. The extracted bitline
+carries about 13 fF of wire against the 8 fF that the top netlist estimated, and each keeper
+sources current into the bitline that the driver and mux must sink. The two causes were not
+separated, and the row is on the open list.

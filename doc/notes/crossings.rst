@@ -1,0 +1,121 @@
+Crossings of the operating ranges
+=================================
+
+Conditions
+----------
+
+The locked corners pair each process with one supply and one temperature. The specification
+allows any supply from 1.5 to 1.95 V and any temperature from 0 to 70 C, so the corners alone
+leave several combinations unsimulated. Before the corners are closed, the shortest testbench of
+every block is run once at the following crossings:
+
+================  =======  =========  ========  ==========
+crossing          process  vdd (V)    temp (C)  res, cap
+================  =======  =========  ========  ==========
+``ss_cold``       ss       1.5        0         high
+``ff_hot_low``    ff       1.5        70        low
+``ff_cold_high``  ff       1.95       0         low
+``sf_hot``        sf       1.5        70        typical
+``fs_cold``       fs       1.5        0         typical
+``ff_rc_high``    ff       1.95       70        high
+``ss_rc_low``     ss       1.5        0         low
+================  =======  =========  ========  ==========
+
+``ss_cold`` is the ss corner itself and is run again to keep the table whole. ``ff_cold_high``
+is where the control registers come closest to the decoder replica (see Register outputs against
+the decoder replica). The last two set the passives against the transistors.
+
+The testbenches are wm and rsnm (bitcell), sense (sense amplifier), wpath (write path), access
+(control, decoder, iobit and the drawn slice), hold (power switch and retention rail) and the
+drawn slice's own colslice bench. Every one that carries mismatch rows runs with two fixed-seed
+samples. The whole-macro pattern bench runs at ``ff_cold_high`` only. Rows that are held at
+1.5 V are run at the crossing's supply instead.
+
+Running
+-------
+
+``make crossings`` copies the sign-off configurations into ``build/crossings/`` with the
+crossings added beside the locked corners, runs every testbench with ``signoff sim`` in a folder
+of its own under ``build/crossings/runs/``, and prints the figures of every row and whether its
+limit holds. At most three simulations run at once, and a run waits for free memory because the
+rsnm and pattern runs hold 3 to 3.6 GB each. A single run is repeated with, for example::
+
+    signoff sim build/crossings/basram.toml access --corner ff_cold_high --at vdd=1.95 \
+        --samples 2 -j 1 --out build/crossings/runs/ff_cold_high-access
+
+The figures come from the schematic transistors, except that the column slice is the drawn and
+extracted slice (capacitance only) in the access, sense, wpath, pattern and colslice benches, as
+the last line of every ``signoff sim`` run states. A run that crashes or prints no figure is
+listed as not measured.
+
+Results
+-------
+
+Worst value over the two samples where the bench has mismatch. The control block changed twice
+while the run was made (the stop latch moved from two to six stages past the sense chain, and
+the precharge pulse from five to eleven stages). The access, colslice, sense, wm, hold and
+pattern runs below are on the final circuit. The rsnm runs were made with the read-disturb
+bitlines 25 mV above the rail, before that lift was raised to 75 mV, and the wpath runs on the
+earlier control block. Those two benches were not repeated on the final circuit, which is on the
+open list.
+
+================  ========  =================================================  ============
+crossing          bench     figures                                            limits
+================  ========  =================================================  ============
+every crossing    access    tcq 1.68 to 4.15 ns, register margin 0.228 to      held
+                            0.447 ns, latch split 359 to 631 mV
+every crossing    colslice  decide 84.5 to 227.7 ps                            held
+every crossing    wm        write margin 256.3 to 758.8 mV                     held
+``ff_cold_high``  pattern   0 errors, also at 1.4 V                            held
+``ss_cold``       sense     split over offset 154.2                            held
+``ff_hot_low``    sense     158.1                                              held
+``ff_cold_high``  sense     180.1                                              held
+``sf_hot``        sense     160.0                                              held
+``ff_rc_high``    sense     190.0                                              held
+``ss_rc_low``     sense     154.2                                              held
+``fs_cold``       sense     no figure                                          missed
+``ss_cold``       hold      hold SNM 302.0 mV, 246.5 mV at 0.8 V               held
+``ff_hot_low``    hold      326.9 mV, 223.2 mV at 0.8 V                        held
+``ff_cold_high``  hold      455.8 mV, 212.6 mV at 0.8 V                        held
+``sf_hot``        hold      258.3 mV, 164.8 mV at 0.8 V                        held
+``fs_cold``       hold      372.3 mV, 309.6 mV at 0.8 V                        held
+``ff_rc_high``    hold      468.7 mV, 223.2 mV at 0.8 V                        held
+six crossings     rsnm      read SNM 104.3 to 233.6 mV, 0 flips                held
+                            (``ff_cold_high`` not measured)
+``ff_cold_high``  wpath     0 write failures, bitline at flip 172.7 mV         missed
+``sf_hot``        wpath     0 write failures, bitline at flip 239.6 mV         missed
+``ss_rc_low``     wpath     0 write failures, bitline at flip 141.7 mV         missed
+``ss_cold``,      wpath     no figure                                          not judged
+``ff_hot_low``,
+``fs_cold``,
+``ff_rc_high``
+================  ========  =================================================  ============
+
+The limits are those of the specification's table and the project's own rows: read SNM at
+least 45 mV, no read flips, no pattern errors, no write failures, bitline at flip at most 50 mV,
+tcq at most 8 ns, register margin at least 0.1 ns, latch split at least 40 mV, split over offset
+at least 4, write margin and hold SNM as the specification's, and decide at most 400 ps. The hold
+run at ``ss_rc_low`` was not made. The res and cap crossings
+give the same figures as their plain corners in every bench here, because none of these benches
+holds a kit resistor or capacitor.
+
+Misses
+------
+
+An earlier pattern run at ``ff_cold_high``, on the first stop latch and with a looser step control,
+read five whole words wrong. The bitlines were split by 1.5 V at ``sae``, and dout kept the word
+of the read before, because the sense pulse was lost (design notes, Self-timed read cycle). On the
+final circuit the same crossing reads no error.
+
+At ``fs_cold`` the sense bench prints no figure. Its offset sweep fires every amplifier once every
+3.5 ns on a slow input ramp, and two of the 32 amplifiers (``out3`` and ``out6``) left more than
+four firings undecided when the outputs were sampled, which the measurement refuses. With slow n
+devices and a cold junction the latch regenerates slowest from a small input, so the bench's
+sampling window, not the amplifier, is the first suspect. The case is on the open list.
+
+The write path's bitline at flip is held to 50 mV at fs, 70 C only, where the fast pull-up
+holds the cell until the driver has pulled the bitline low. At the other crossings the cell
+flips while the bitline is still falling from the precharge level, so the figure reads 140 to
+240 mV although every cell is written. Four wpath runs gave no figure: one measurement failed on
+the extracted slice's flat node names before the measurement code read them, and three passed the
+bench's 15-minute limit of that time on the loaded machine. Both are on the open list.

@@ -36,41 +36,58 @@ and one write driver.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, from one whole
-`signoff run` of `.ci/run` on a clean clone (table in `build/signoff/basram/spec/table.md`). None is from an extracted layout yet, since the
-column slice is not drawn. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed
-mismatch run, worst of two runs.
+Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of this
+revision (table in `build/signoff/basram/spec/table.md`), five simulations at once on 8 cores.
+"Extracted" means the drawn column slice, extracted with capacitance, inside the schematic
+netlists of the other blocks with their estimated wire loads. "Schematic" means schematic
+transistors only. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run,
+worst of two runs.
 
-| row | specification's limit | worst figure | where | run |
+| row | specification's limit | worst figure | where | netlist | bench |
+|---|---|---|---|---|---|
+| pattern_typical, errors | 0 | 0 | tt, 1.5 V | extracted | pattern |
+| pattern, errors | 0 | 0 at all ten points | every corner, 1.5 and 1.95 V | extracted | pattern |
+| read access, clk to dout | 8 ns | 4.15 ns | ss, 1.5 V, 0 C | extracted | access |
+| read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | schematic | rsnm, 2 samples |
+| read flips | 0 | 0, with a 6 ns read and the bitlines 115 to 127 mV above the rail | every corner | schematic | rsnm |
+| write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | schematic | wm, 2 samples |
+| hold SNM on the retention rail, m-4s | 60 mV | 468.7 mV | ff, 1.95 V, 70 C | schematic | hold, 2 samples |
+| wake to first correct read | 6 clocks | 4 clocks, 0 errors | every corner | extracted | wake |
+| standby current | 200 nA | 7.83 nA | tt, 1.8 V, 27 C | extracted | standby |
+| pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | extracted | pattern |
+| hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | schematic | hold |
+
+Own rows of the design, held in the same run:
+
+| row | bound | worst figure | where | netlist | bench |
+|---|---|---|---|---|---|
+| march, errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | extracted | march |
+| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 124.1 (offset sigma 8.9 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
+| write_path_failures | 0 | 0 | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
+| write_path_bitline, bitline at the flip | 50 mV | 92.4 mV, missed and on the open list | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
+| register_margin, last register output to wl_en | at least 0.1 ns | 0.310 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
+| latch_split, sense latch nodes at sae | at least 40 mV | 358.6 mV | ss, 1.5 V, 0 C | extracted | access, 2 samples |
+| entry_write, word written at the entry edge | 0 errors | 0 | ss, 1.5 V, 0 C | extracted | entry |
+| decide, sae to the low latch node (slice configuration) | at most 400 ps | 227.7 ps | ss, 1.5 V, 0 C | extracted | colslice, from `signoff run signoff/basram_colslice.toml` on the same layout |
+
+Further figures printed by the same run:
+
+| figure | budget | worst figure | where | bench |
 |---|---|---|---|---|
-| pattern_typical, errors | 0 | 0 | tt, 1.5 V | `make pattern` |
-| read access, clk to dout | 8 ns | 3.80 ns | ss, 1.5 V, 0 C | access, every corner |
-| read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | rsnm, every corner, 2 samples |
-| read flips | 0 | 0 | every corner | rsnm |
-| write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | wm, every corner, 2 samples |
-| hold SNM on the retention rail, m-4s | 60 mV | 468.7 mV | ff, 1.95 V, 70 C | hold, 2 samples |
-| wake to first correct read | 6 clocks | 4 clocks, 0 errors | every corner | wake |
-| standby current | 200 nA | 8.2 nA | tt, 1.8 V, 27 C | standby |
+| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 52.3 mV | sf, 1.95 V | pattern |
+| peak supply current, through 1 ohm and 1 nH | | 8.73 mA | ff, 1.95 V | pattern |
+| charge per read, per write | | 7.10 pC, 7.29 pC | ff and fs, 1.95 V | pattern |
+| peak supply current while the headers open | 5 mA | 2.76 mA | 2.76 mAW | wake |
+| peak supply current in the first two clocks after wake | 5 mA | 3.64 mA | 3.64 mAW | wake |
+| vddp within 2% of vdd after periph_on rises | 30 ns | 12.6 ns | 12.6 nsW | wake |
+| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.73 ns | ss, 1.5 V | access |
+| sae pulse | | 1.33 ns shortest | ff, 1.5 V | access |
+| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold |
+| data loss on vdda, m-4s hold SNM reaches 0 | | 0.457 V highest | sf | hold |
 
-Own rows and budgets of the design:
-
-| figure | bound | worst figure | where | run |
-|---|---|---|---|---|
-| march errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | march |
-| bitline split over sense amplifier offset sigma | at least 4 | 167.7 (offset sigma 8.9 mV) | fs, 1.5 V | sense, 2 samples |
-| write path: cells not written | 0 | 0 | fs, 1.5 V, 70 C | wpath, 256 cells, 2 samples |
-| write path: bitline at the flip | 50 mV | 33.0 mV | fs, 1.5 V, 70 C | wpath |
-| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold, runs of `signoff sim` at each corner |
-| data loss on vdda, m-4s hold SNM reaches 0 | | 0.43 V | sf | hold, runs of `signoff sim` at each corner |
-| peak supply current while the headers open | 5 mA (budget) | 2.08 mA | ff | wake |
-| peak supply current in the first two clocks after wake | | 8.6 mA, from the first precharge of all 64 bitlines (an ordinary read peaked at 6.9 mA in a run of `signoff sim` at ff) | ff | wake |
-| vddp within 2% of vdd after periph_on rises | 30 ns (budget) | 11.4 ns | ss | wake, a run of `signoff sim` |
-| hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | hold |
-| pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | pattern |
-
-The corners of every run and the whole table of rows are printed by `signoff run` in
-`build/signoff/basram/spec/table.md`. The stretch rows (pattern at 1.4 V, hold SNM at 0.8 V) are
-printed there too and gate nothing.
+The stretch rows (pattern at 1.4 V, hold SNM at 0.8 V) are printed and gate nothing. The
+crossings of the ranges (ff at 70 C and 1.5 V, ff at 0 C and 1.95 V, the skews at the other end
+of temperature, res and cap against the process) are recorded in the design notes, Crossings.
 
 ## Setting up and running
 
@@ -186,39 +203,54 @@ slice (pattern, march, access, sense, wpath, standby, wake, entry) simulate its 
 
 ## Simulation time
 
-A 4-cycle run of the whole macro was measured before the long benches were written (tt and ss at
-1.5 V, single thread, with the options `klu bypass=1` that the configuration sets).
+The whole sign-off is dominated by the 22 whole-macro runs (15 pattern, march, 5 wake and entry),
+each a single-thread ngspice transient of some 3,400 kit devices with the extracted slices. The
+table gives the run-minutes of each bench in the clean-clone run of `.ci/run` behind the results
+above, five simulations at once on 8 cores, summed by `python3 scripts/run_minutes.py` from the
+times of each run's deck and log. A run-minute is wall time of one single-thread run, so it
+includes the slowing from the runs beside it.
 
-| run | CPU s | netlist expansion s | transient s |
-|---|---|---|---|
-| 4 cycles, tt, 1.5 V, gates with size parameters | 124 | 74 | 50 |
-| 4 cycles, tt, 1.5 V, gates at fixed sizes | 61 | 11 | 49 |
-| 4 cycles, ss, 1.5 V, 0 C, fixed sizes | 60 | 11 | 47 |
-| 66-cycle pattern, tt, 1.5 V, fixed sizes, TMAX 0.2 ns | 855 | not split | not split |
+| bench | runs | run-minutes |
+|---|---|---|
+| pattern | 15 | 333.7 |
+| wake | 5 | 75.5 |
+| hold | 10 | 40.8 |
+| wpath | 2 | 28.5 |
+| sense | 10 | 24.3 |
+| march | 1 | 21.5 |
+| rsnm | 10 | 17.8 |
+| access | 15 | 9.2 |
+| entry | 1 | 7.3 |
+| wm | 10 | 3.1 |
+| standby | 1 | 2.9 |
+| all | 80 | 564.5 |
 
-The pattern run took 14 CPU minutes at first and 11 to 14 minutes in the final sign-off run, over
-the plan's 8. The transient costs about 50 ms a timepoint for some 3,400 kit devices, and the
-4-cycle runs took about 11 timepoints a nanosecond. KLU and device bypass cut the transient of a 2,600-device stand-in to about a third
-of ngspice's default, and a TMAX of 0.5 ns, which the whole-macro decks now use, saved about 15%
-more (design notes, Whole-macro simulation time). Parameterised gate subcircuits in ctrl and
-iobit cost about a minute of netlist expansion in every whole-macro run, so they were rewritten at
-fixed sizes. A whole-macro or mismatch run holds about 3 GB, so `make test` runs at most six
-simulations at once.
-
-| run | wall time |
+| run | figure |
 |---|---|
-| `make test` inside `.ci/run` on a clean clone, 8 cores, six simulations at once | 61 min (3,687 s) |
-| of which `signoff run`, its spec check | 59 min (3,516 s) |
-| of which the planted fault, read_snm rerun at five corners | 2.6 min |
+| spec check of `signoff/basram.toml`, five simulations at once while up to three other runs shared the machine | 118 min (7,083 s) |
+| run-minutes of the spec check, summed | 564 |
+| planted fault (write margin rerun at five corners, two samples) and the slice's own configuration | a few minutes, not timed separately |
 
-That run ended SIGNOFF OPEN, with every failing row on the open list. It is over the 30 minutes
-that CI aims at, because of the 21 whole-macro runs. On a machine with 2 cores the same run
-would take about three hours, over CI's limit, which is on the open list.
+The drawn slice made every run that holds it slower than in the first cut (a pattern run took
+11 to 14 minutes with six at once then, and 21 to 24 minutes now), because the extracted slices
+add some 3,000 coupling capacitors and the rails' well diodes. Moving the entry case out of the
+wake bench (wake now runs 25 clocks, entry 17 at one corner) and aiming the planted bitcell fault
+at the write-margin bench instead of rsnm saved about 25 run-minutes against the first cut's
+arrangement. A looser step control (trtol=15 and TMAX 1 ns) cut a whole-macro run by a quarter,
+but its comparison with the default was not completed on the final circuit, so it is not used
+(design notes, Whole-macro simulation time). One whole sign-off is therefore still far above the
+200 CPU minutes that would fit CI's limit on a 2-core machine (564 run-minutes in the spec check
+alone), which is on the open list.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
-real-number model and its row, the sequencer's own bench, reset test and flow rows, the drawn
-slice and its configuration of kind analog, and the planted faults that come with those parts.
-Design notes, one for each failure met along the way, are in `doc/notes/`, and the review of the
-plan with the run that covers each finding is in `doc/design_review.rst`.
+real-number model and its row, the sequencer's own bench, reset test and flow rows, the planted
+faults that come with those parts, the setup and hold sweep and the decoder copy with a3 tied
+low, the write path's bitline at the flip (92.4 mV against the own 50 mV budget since the slice
+was drawn), the CI time, the crossings that gave no figure or were not repeated on the final
+circuit, the slice array that is not a cell of its own, vdda at wake at ff (23 mV from the hold
+bench's rail against the plan's 20 mV) and a negative latch split that the sense bench prints at
+ss and sf. Design notes, one for each failure met along
+the way, are in `doc/notes/`, and the review of the plan and of the first cut, with the run that
+covers each finding, is in `doc/design_review.rst`.
