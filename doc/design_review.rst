@@ -126,7 +126,7 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - The wordline stays high for the whole high phase of the clock (about 10 ns), while the
        rsnm read pulse is 4 ns, so a cell whose low node creeps can pass rsnm and flip in use.
      - serious
-     - The wordline now ends from the sense timing (R17), about 2 to 3 ns, and the rsnm read pulse
+     - The wordline now ends from the sense timing (R17), 2.5 to 3.7 ns at 1.5 V, and the rsnm read pulse
        is 6 ns.
      - rsnm prints ``read_pulse_ns`` beside the flips, and access prints the macro's
        ``wl_pulse_ns`` at every corner.

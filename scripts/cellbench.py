@@ -14,7 +14,7 @@ ROW_CELLS = 32
 SWEEP_STEP = 0.005
 SOURCE_OHMS = 200
 
-# read timing in ns; the wordline pulse outlasts the macro's longest one at 50 MHz (2.8 ns at
+# read timing in ns; the wordline pulse outlasts the macro's longest one at 50 MHz (3.7 ns at
 # ss, 1.5 V in the access bench), so a cell whose low node creeps has the whole stress
 PRECHARGE_OFF = 1.0
 WORDLINE_ON = 1.5
