@@ -118,7 +118,7 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - Precharge is a pulse of five stages after each access, and weak always-on keepers
        (0.42/0.5 um pfet on every bitline) hold the bitlines at vddp for the rest of the cycle, so
        no precharge gate moves near the next wordline. The rsnm bench reads with its bitlines
-       25 mV above the rail.
+       75 mV above the rail, more than the 52 mV that the pattern runs print at worst.
      - pattern (``bl_over_mv``, the highest bitline level at wordline rise over the supply, at
        every corner) and rsnm (``bitline_over_mv``). The note Self-timed read cycle gives the
        levels before and after.
