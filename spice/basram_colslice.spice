@@ -95,7 +95,7 @@ xpe1 bl1 pre_n blb1 vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * bitline keepers, always on
 * precharge is a short pulse after each access, so the keepers hold the bitlines at vddp through
 * the idle time and bleed off what pre_n couples in as it rises, before the next wordline
-xk0 bl0 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 10 uA at ss, a fifth of a cell's read current
+xk0 bl0 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 um long, weak beside the cell, and a 1 um keeper bled the pre_n step more slowly
 xk0b blb0 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk1 bl1 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk1b blb1 vss vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

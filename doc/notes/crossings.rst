@@ -95,9 +95,9 @@ The limits are those of the specification's table and the project's own rows: re
 least 45 mV, no read flips, no pattern errors, no write failures, bitline at flip at most 50 mV,
 tcq at most 8 ns, register margin at least 0.1 ns, latch split at least 40 mV, split over offset
 at least 4, write margin and hold SNM as the specification's, and decide at most 400 ps. The hold
-run at ``ss_rc_low`` was not made. The res and cap crossings
-give the same figures as their plain corners in every bench here, because none of these benches
-holds a kit resistor or capacitor.
+run at ``ss_rc_low`` was not made. ``ss_rc_low`` gives the same
+figures as ``ss_cold`` in every bench run at both, because none of these benches holds a kit
+resistor or capacitor.
 
 Misses
 ------
