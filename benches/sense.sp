@@ -34,7 +34,9 @@ ra2 a2_s a2 500
 ra3 a3_s a3 500
 rwe we 0 500
 ra0 a0 0 500
-rready ready vdd 500
+* ready low from power-up until after the first edge, as the sequencer gives it
+vready ready_s 0 pwl(0 0 2.3n 0 2.5n {vdd})
+rready ready_s ready 500
 riso iso_n vdd 500
 
 xctrl clk ce we a0 a1 a2 a3 ready ra1 ra2 ra3 wl_en pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen sae dclk vddp vss basram_ctrl

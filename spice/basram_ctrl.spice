@@ -203,10 +203,12 @@ xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2_wn2p4_wp1p5
 xws0b ws0_n wsel0 vddp vss basram_ctrl_inv_wn6_wp12 $ 32 mux gates of 6 um and the wire, about 400 fF
 xws1 wl_en wr1 ws1_n vddp vss basram_ctrl_nand2_wn2p4_wp1p5
 xws1b ws1_n wsel1 vddp vss basram_ctrl_inv_wn6_wp12
-* wen is taken two stages ahead of wl_en, so the driver has the bitline low as the wordline
-* rises and the cell never fights a bitline still on its way down
-xwen wle_p we_q wen_n vddp vss basram_ctrl_nand2
-xwenb wen_n wen vddp vss basram_ctrl_inv_wn1_wp2
+* wen is taken from the replica four stages ahead of rep_n, so the driver through the extracted
+* wire has the bitline low before the wordline rises. wsel still waits for wl_en, so an early or
+* glitching wen moves only the driver's own nodes.
+xwe0 go_n rp5 wen_p vddp vss basram_ctrl_nor2
+xwen wen_p we_q wen_n vddp vss basram_ctrl_nand2
+xwenb wen_n wen vddp vss basram_ctrl_inv_wn1p5_wp3 $ 16 slices and the wire across the macro
 
 * sense delay chain, six long stages put sae at 3.0 ns after clk at ss, 1.5 V
 xsd1 wl_en sd1 vddp vss basram_ctrl_inv_l0p43
@@ -272,6 +274,8 @@ xpq14 pq13 pq14 vddp vss basram_ctrl_inv_l0p35
 xpq15 pq14 pq15 vddp vss basram_ctrl_inv_l0p35
 xpq16 pq15 pq16 vddp vss basram_ctrl_inv_l0p35
 xpr1 pq16 pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
-xpr2 pr_n pr vddp vss basram_ctrl_inv_wn1_wp2
+* held on while ready is low, so the sense nodes are restored after power-up and wake, when
+* no access has yet ended to start a pulse
+xpr2 pr_n rdy pr vddp vss basram_ctrl_nand2_wn2p4_wp1p5
 xpr3 pr pre_n vddp vss basram_ctrl_inv_wn3_wp6 $ 144 precharge gates
 .ends basram_ctrl

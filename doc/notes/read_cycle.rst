@@ -89,3 +89,20 @@ Sense nodes left low
   latch split at ``sae`` fell to 75 mV at sf, and one word read wrong in all 16 bits. With eleven
   stages both latch nodes start every read within a few tens of millivolts of vddp, and the latch
   split at sf is 394 mV (access bench, ``sense_min_mv`` and ``latch_split_mv``).
+
+Sense nodes not restored before the first access
+  Precharge was a pulse after each access only, so nothing restored the sense amplifier's latch
+  nodes before the first access after power-up or wake. Their cross-coupled pull-ups leave them
+  apart by up to a threshold as vddp rises. The sense bench at ss, 1.5 V started from an operating
+  point with one latch node at 0.61 V and the other at 1.49 V, the read mux could not equalize them
+  within the read window, and the first read left a latch split of -96 mV as the mux shut (the
+  negative ``latch_split_min_mv`` of the sense bench at ss and sf). The latch then decided against
+  the bitlines. Every later read started from restored nodes and split by 320 to 370 mV.
+
+  ``pre_n`` is now also held low while ``ready`` is low, through the gate that buffers the pulse,
+  so the bitlines and the sense nodes are restored for as long as the sequencer holds the macro
+  not ready after power-up and at wake, and ``pre_n`` rises half a clock before the first access.
+  The sense bench drives ``ready`` low until after its first edge, as the sequencer does. With the
+  change both latch nodes stood at 1.59 and 1.56 V before the first read at ss, and that read split
+  by 355 and 333 mV (``signoff sim signoff/basram.toml sense --corner ss --samples 0 --at vdd=1.5``).
+  The same bench with the earlier gate still began with the nodes 0.88 V apart.

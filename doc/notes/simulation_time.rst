@@ -78,6 +78,24 @@ trtol=15, TMAX 1 ns                16      1227              46.8            3.8
 The looser step control still read one word wrong in all 16 bits. Its waveforms traced the
 miss to a sense amplifier latch node left at 0.65 V by a precharge pulse that was too short (note
 Self-timed read cycle, Failures met), a fault of the circuit that the default step control had
-passed by a small margin. The pulse was lengthened. The comparison was not repeated on the
-mended circuit, so the whole-macro decks keep ngspice's default truncation error and a TMAX of
-0.5 ns.
+passed by a small margin. The pulse was lengthened.
+
+The comparison was repeated on the mended circuit with ``wen`` taken from the replica (note Write
+path against a strong cell), two copies of the project, four whole-macro runs side by side:
+
+=================================  ======  ================  ==============  =========  ===============  ========
+step control                       errors  ``split_min_mv``  ``bl_over_mv``  peak (mA)  charge r/w (pC)  CPU (s)
+=================================  ======  ================  ==============  =========  ===============  ========
+TMAX 0.5 ns                        0       1418.7            11.8            3.72       4.92 / 4.91      1332
+trtol=15, TMAX 1 ns                0       1418.6            20.4            3.87       4.83 / 4.73      928
+=================================  ======  ================  ==============  =========  ===============  ========
+
+The read split agrees to 0.1 mV, charge and peak current within 4%, and the bitline level at the
+wordline's rise within 9 mV, well inside the 75 mV by which the rsnm bench lifts its bitlines. The
+pattern and march decks therefore use trtol=15 and a TMAX of 1 ns. The runs were made before
+``pre_n`` took ``ready`` (note Self-timed read cycle), a change that leaves these decks, whose
+``ready`` is tied high, with one gate of the same function in place of an inverter.
+
+The wake deck at tt, 1.5 V on the final circuit gave 4 clocks, no error and a peak current of 1.46
+and 1.48 mA with the two step controls, and the looser one saved only 2% of its CPU time (816 s
+against 801 s), so the wake and entry decks keep the default.

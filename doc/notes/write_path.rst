@@ -41,7 +41,7 @@ sigma.
 Fix
 ---
 
-``wen`` is now taken from the wordline enable NOR inside ctrl, two stages ahead of ``wl_en``, so
+``wen`` was taken from the wordline enable NOR inside ctrl, two stages ahead of ``wl_en``, so
 the driver device is on by the time ``wsel`` rises, about 0.3 ns ahead of the wordline. ``wen`` still falls before the wordline
 does, so the write stays inside the wordline pulse at its end, which is the edge that matters for
 the next access. The driver and mux devices were widened to 6 um (about 400 ohm in series
@@ -65,7 +65,18 @@ Bitline at the flip with the drawn slice
 
 With the drawn slice extracted and the bitline keepers added, the worst bitline level at the flip
 rose to 87.6 and 92.4 mV in the two samples at fs, 70 C, 1.5 V (clean-clone sign-off run), against
-the 50 mV budget, while every cell was still written within 0.79 ns. The extracted bitline
-carries about 13 fF of wire against the 8 fF that the top netlist estimated, and each keeper
-sources current into the bitline that the driver and mux must sink. The two causes were not
-separated, and the row is on the open list.
+the 50 mV budget, while every cell was still written within 0.79 ns.
+
+A run without mismatch separated the causes (``signoff sim signoff/basram.toml wpath --corner fs
+--samples 0 --at vdd=1.5``, with and without ``--schematic``). The schematic slice, keepers
+included, gave 26.5 mV and the extracted slice 64.0 mV. A keeper (0.42/0.5 um, fs, 70 C) sources
+only 18 uA into a bitline at 90 mV, about 7 mV across the driver and mux, so the keepers are not
+the cause. The waveforms showed that the extracted slice's wire on ``wen``, its complement and the
+driver gates delays the driver. The gate of the driver device rose 0.25 ns later than on the
+schematic, the bitline began to fall only after ``wsel`` had fully risen, and the wordline was up
+before the bitline was low. The cell then flipped with its bitline still on the way down.
+
+``wen`` is now taken from the decoder replica four stages ahead of ``rep_n`` (a NOR of ``rp5``
+and ``go_n``), and its buffer drives 1.5/3 um in place of 1/2 um. ``wsel`` still waits for
+``wl_en``, so a ``wen`` that rises before the registers have settled can only move the driver's
+own nodes, never a bitline. The same run then gave 23.0 mV and a write time of 0.49 ns.
