@@ -74,8 +74,9 @@ is not built yet, the item is on the open list in ``signoff/pending``.
        simulated.
      - moderate
      - A 50 mV budget on the bitline at the flip, fs, 70 C, 1.5 V. Driver and mux widened, and
-       wen raised ahead of the wordline.
-     - wpath, 256 cells under mismatch written through the real ctrl, rowdec, driver and mux.
+       wen raised ahead of the wordline, from the decoder replica since the slice was drawn.
+     - wpath, 256 cells under mismatch written through the real ctrl, rowdec, driver and the
+       extracted slice.
    * - R9
      - The checkerboard can't see an address line or a data lane, since every bit of a word is
        equal and words w, w^4 and w^8 hold the same data.
@@ -115,9 +116,9 @@ is not built yet, the item is on the open list in ``signoff/pending``.
        bench, which reads with its bitlines at vdd, holds read SNM and read flips under a milder
        condition than the macro applies.
      - serious
-     - Precharge is a pulse of five stages after each access, and weak always-on keepers
-       (0.42/0.5 um pfet on every bitline) hold the bitlines at vddp for the rest of the cycle, so
-       no precharge gate moves near the next wordline. The rsnm bench reads with its bitlines
+     - Precharge is a pulse of eleven stages after each access, held on while ``ready`` is low,
+       and weak always-on keepers (0.42/0.5 um pfet on every bitline) hold the bitlines at vddp
+       for the rest of the cycle, so no precharge gate moves near the next wordline. The rsnm bench reads with its bitlines
        75 mV above the rail, more than the 52 mV that the pattern runs print at worst.
      - pattern (``bl_over_mv``, the highest bitline level at wordline rise over the supply, at
        every corner) and rsnm (``bitline_over_mv``). The note Self-timed read cycle gives the

@@ -105,9 +105,7 @@ def deck(kind):
     saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(supply)", "v(clk)", "v(xmac.sae)", "i(vsupply)"]
     saved += [f"v(xmac.wl{row})" for row in range(WORDS // 2)] + ["v(xmac.vdda)"]
     saved += [f"v(xmac.xs{bit}.{line})" for bit in range(BITS) for line in ("bl0", "blb0", "bl1", "blb1")]
-    # a looser truncation error and a 1 ns step ceiling cut a run by 30% and left the figures
-    # within a few percent (design notes, Whole-macro simulation time)
-    lines += ["", ".save " + " ".join(saved), ".option trtol=15", f".tran 0.05n {stop:.1f}n 0 1n", "", ".control", "run", "meas tran supply_level find v(supply) at=1n", "let half = supply_level / 2",
+    lines += ["", ".save " + " ".join(saved), f".tran 0.05n {stop:.1f}n 0 0.5n", "", ".control", "run", "meas tran supply_level find v(supply) at=1n", "let half = supply_level / 2",
               "let errors = 0", "let split_min = 10", "let bl_peak = 0", "let bl_over = -10"]
 
     # bitlines at wordline rise against the cells' own rail, every column of a read and the
