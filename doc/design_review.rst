@@ -137,8 +137,9 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - serious
      - The entry case of the wake bench moved to a bench of its own at ss, and the planted
        bitcell fault aimed at the write-margin bench. A looser step control (trtol=15, TMAX 1 ns)
-       cut a whole-macro run by a quarter, but its comparison with the default was not completed
-       on the final circuit, so it is not used (design notes, Whole-macro simulation time).
+       cut a pattern run by 30%, but on the final circuit it read one word wrong at tt through
+       an integration artifact that the default step control does not show, so it is not used
+       (design notes, Whole-macro simulation time).
      - The CPU table in the README and the clean-clone CI run. The sum is still above 200 CPU
        minutes, so ``ci_time`` stays on the open list with its figure.
    * - R17

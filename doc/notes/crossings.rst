@@ -51,13 +51,13 @@ listed as not measured.
 Results
 -------
 
-Worst value over the two samples where the bench has mismatch. The control block changed twice
-while the run was made (the stop latch moved from two to six stages past the sense chain, and
-the precharge pulse from five to eleven stages). The access, colslice, sense, wm, hold and
-pattern runs below are on the final circuit. The rsnm runs were made with the read-disturb
-bitlines 25 mV above the rail, before that lift was raised to 75 mV, and the wpath runs on the
-earlier control block. Those two benches were not repeated on the final circuit, which is on the
-open list.
+Worst value over the two samples where the bench has mismatch. The control block changed while
+the crossings were run (the stop latch moved from two to six stages past the sense chain, the
+precharge pulse from five to eleven stages, ``wen`` moved to the decoder replica, and ``pre_n`` is
+held low while ``ready`` is low). The access, colslice, sense, wm, hold and pattern runs were
+made before the last two changes, which move no read timing. The rsnm and wpath runs and the
+hold run at ``ss_rc_low`` were made again on the final circuit, with the read-disturb bitlines
+75 mV above the rail.
 
 ================  ========  =================================================  ============
 crossing          bench     figures                                            limits
@@ -75,27 +75,28 @@ every crossing    wm        write margin 256.3 to 758.8 mV                     h
 ``ss_rc_low``     sense     154.2                                              held
 ``fs_cold``       sense     no figure                                          missed
 ``ss_cold``       hold      hold SNM 302.0 mV, 246.5 mV at 0.8 V               held
+``ss_rc_low``     hold      302.0 mV, 246.5 mV at 0.8 V                        held
 ``ff_hot_low``    hold      326.9 mV, 223.2 mV at 0.8 V                        held
 ``ff_cold_high``  hold      455.8 mV, 212.6 mV at 0.8 V                        held
 ``sf_hot``        hold      258.3 mV, 164.8 mV at 0.8 V                        held
 ``fs_cold``       hold      372.3 mV, 309.6 mV at 0.8 V                        held
 ``ff_rc_high``    hold      468.7 mV, 223.2 mV at 0.8 V                        held
-six crossings     rsnm      read SNM 104.3 to 233.6 mV, 0 flips                held
-                            (``ff_cold_high`` not measured)
-``ff_cold_high``  wpath     0 write failures, bitline at flip 172.7 mV         missed
-``sf_hot``        wpath     0 write failures, bitline at flip 239.6 mV         missed
-``ss_rc_low``     wpath     0 write failures, bitline at flip 141.7 mV         missed
-``ss_cold``,      wpath     no figure                                          not judged
-``ff_hot_low``,
-``fs_cold``,
-``ff_rc_high``
+every crossing    rsnm      read SNM 104.3 to 233.6 mV, 0 flips                held
+every crossing    wpath     0 write failures                                   held
+``ss_cold``,      wpath     bitline at flip 22.4 mV                            held
+``ss_rc_low``
+``fs_cold``       wpath     26.3 mV                                            held
+``sf_hot``        wpath     37.1 mV                                            held
+``ff_hot_low``    wpath     39.8 mV                                            held
+``ff_cold_high``  wpath     43.9 mV                                            held
+``ff_rc_high``    wpath     51.2 mV                                            missed
 ================  ========  =================================================  ============
 
 The limits are those of the specification's table and the project's own rows: read SNM at
 least 45 mV, no read flips, no pattern errors, no write failures, bitline at flip at most 50 mV,
 tcq at most 8 ns, register margin at least 0.1 ns, latch split at least 40 mV, split over offset
-at least 4, write margin and hold SNM as the specification's, and decide at most 400 ps. The hold
-run at ``ss_rc_low`` was not made. ``ss_rc_low`` gives the same
+at least 4, write margin and hold SNM as the specification's, and decide at most 400 ps.
+``ss_rc_low`` gives the same
 figures as ``ss_cold`` in every bench run at both, because none of these benches holds a kit
 resistor or capacitor.
 
@@ -104,18 +105,19 @@ Misses
 
 An earlier pattern run at ``ff_cold_high``, on the first stop latch and with a looser step control,
 read five whole words wrong. The bitlines were split by 1.5 V at ``sae``, and dout kept the word
-of the read before, because the sense pulse was lost (design notes, Self-timed read cycle). On the
-final circuit the same crossing reads no error.
+of the read before, because the sense pulse was lost (design notes, Self-timed read cycle). With
+the stop latch six stages past the sense chain the same crossing reads no error.
 
 At ``fs_cold`` the sense bench prints no figure. Its offset sweep fires every amplifier once every
 3.5 ns on a slow input ramp, and two of the 32 amplifiers (``out3`` and ``out6``) left more than
 four firings undecided when the outputs were sampled, which the measurement refuses. With slow n
 devices and a cold junction the latch regenerates slowest from a small input, so the bench's
-sampling window, not the amplifier, is the first suspect. The case is on the open list.
+sampling window, not the amplifier, is the first suspect. A repeat with the final control block
+failed the same way on ``out6``. The case is on the open list.
 
-The write path's bitline at flip is held to 50 mV at fs, 70 C only, where the fast pull-up
-holds the cell until the driver has pulled the bitline low. At the other crossings the cell
-flips while the bitline is still falling from the precharge level, so the figure reads 140 to
-240 mV although every cell is written. Four wpath runs gave no figure: one measurement failed on
-the extracted slice's flat node names before the measurement code read them, and three passed the
-bench's 15-minute limit of that time on the loaded machine. Both are on the open list.
+On the earlier control block the write path's bitline stood at 140 to 240 mV at the flip at three
+crossings, because the driver reached the bitline after the wordline had risen and the cell
+flipped while its bitline was still falling. With ``wen`` taken from the decoder replica (note
+Write path against a strong cell) every crossing writes every cell, and the bitline at the flip
+reads 22 to 44 mV except at ``ff_rc_high`` (ff, 70 C, 1.95 V), where it reads 51.2 mV against the
+50 mV budget. That case is on the open list.

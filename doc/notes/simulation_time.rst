@@ -95,13 +95,12 @@ wordline's rise within 9 mV.
 
 After ``pre_n`` took ``ready`` (note Self-timed read cycle), which in these decks, whose ``ready``
 is tied high, only puts a gate of the same function in place of an inverter, the looser step
-control read the word of the edge at 1065 ns wrong in all 16 bits at tt, 1.5 V, in the
-clean-clone sign-off run and again
-in a repeat with more nodes saved. In the repeat the sense latch's low node stood at -0.3 V for
-1 ns after ``sae``, and ``dout0`` fell to 0.12 V and rose back once ``sae`` fell, over time steps of
-up to 0.35 ns. The same deck with the default step control read no error (CPU 1327 s, against
-928 s for the looser one above). The looser step control is therefore not used, and the whole-macro decks keep
-ngspice's default truncation error and a TMAX of 0.5 ns.
+control read the word of the edge at 1065 ns wrong in all 16 bits at tt, 1.5 V, in the clean-clone
+sign-off run and again in a repeat with more nodes saved. In the repeat the sense latch's low node
+stood at -0.3 V for 1 ns after ``sae``, and ``dout0`` fell to 0.12 V and rose back once ``sae``
+fell, over time steps of up to 0.35 ns. The same deck with the default step control read no error
+(CPU 1327 s, against 928 s for the looser one above). The looser step control is therefore not
+used, and the whole-macro decks keep ngspice's default truncation error and a TMAX of 0.5 ns.
 
 The wake deck at tt, 1.5 V on the final circuit gave 4 clocks, no error and a peak current of 1.46
 and 1.48 mA with the two step controls, and the looser one saved only 2% of its CPU time (816 s

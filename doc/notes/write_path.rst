@@ -80,3 +80,7 @@ before the bitline was low. The cell then flipped with its bitline still on the 
 and ``go_n``), and its buffer drives 1.5/3 um in place of 1/2 um. ``wsel`` still waits for
 ``wl_en``, so a ``wen`` that rises before the registers have settled can only move the driver's
 own nodes, never a bitline. The same run then gave 23.0 mV and a write time of 0.49 ns.
+
+Under mismatch (``--samples 2``) the worst of 256 cells flipped with its bitline at 30.1 and
+30.5 mV, and every cell was written within 0.59 ns. At the crossings of the ranges the figure reads
+22 to 44 mV, and 51.2 mV at ff, 70 C, 1.95 V with res and cap high (note Crossings).

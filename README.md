@@ -37,7 +37,7 @@ and one write driver.
 ## Results
 
 Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of this
-revision (table in `build/signoff/basram/spec/table.md`), five simulations at once on 8 cores.
+revision (table in `build/signoff/basram/spec/table.md`), six simulations at once on 8 cores.
 "Extracted" means the drawn column slice, extracted with capacitance, inside the schematic
 netlists of the other blocks with their estimated wire loads. "Schematic" means schematic
 transistors only. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run,
@@ -62,11 +62,11 @@ Own rows of the design, held in the same run:
 | row | bound | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
 | march, errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | extracted | march |
-| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 124.1 (offset sigma 8.9 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
+| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 101.5 (offset sigma 8.9 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
 | write_path_failures | 0 | 0 | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
-| write_path_bitline, bitline at the flip | 50 mV | 92.4 mV, missed and on the open list | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
-| register_margin, last register output to wl_en | at least 0.1 ns | 0.310 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
-| latch_split, sense latch nodes at sae | at least 40 mV | 358.6 mV | ss, 1.5 V, 0 C | extracted | access, 2 samples |
+| write_path_bitline, bitline at the flip | 50 mV | 31.6 mV | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
+| register_margin, last register output to wl_en | at least 0.1 ns | 0.289 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
+| latch_split, sense latch nodes at sae | at least 40 mV | 358.0 mV | sf, 1.5 V, 0 C | extracted | access, 2 samples |
 | entry_write, word written at the entry edge | 0 errors | 0 | ss, 1.5 V, 0 C | extracted | entry |
 | decide, sae to the low latch node (slice configuration) | at most 400 ps | 227.7 ps | ss, 1.5 V, 0 C | extracted | colslice, from `signoff run signoff/basram_colslice.toml` on the same layout |
 
@@ -74,14 +74,14 @@ Further figures printed by the same run:
 
 | figure | budget | worst figure | where | bench |
 |---|---|---|---|---|
-| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 52.3 mV | sf, 1.95 V | pattern |
-| peak supply current, through 1 ohm and 1 nH | | 8.73 mA | ff, 1.95 V | pattern |
-| charge per read, per write | | 7.10 pC, 7.29 pC | ff and fs, 1.95 V | pattern |
-| peak supply current while the headers open | 5 mA | 2.76 mA | 2.76 mAW | wake |
-| peak supply current in the first two clocks after wake | 5 mA | 3.64 mA | 3.64 mAW | wake |
-| vddp within 2% of vdd after periph_on rises | 30 ns | 12.6 ns | 12.6 nsW | wake |
-| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.73 ns | ss, 1.5 V | access |
-| sae pulse | | 1.33 ns shortest | ff, 1.5 V | access |
+| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 18.8 mV | fs, 1.95 V | pattern |
+| peak supply current, through 1 ohm and 1 nH | | 8.99 mA | ff, 1.95 V | pattern |
+| charge per read, per write | | 7.29 pC, 7.43 pC | fs, 1.95 V | pattern |
+| peak supply current while the headers open | 5 mA | 2.76 mA | ff | wake |
+| peak supply current in the first two clocks after wake | 5 mA | 3.00 mA | ff | wake |
+| vddp within 2% of vdd after periph_on rises | 30 ns | 12.9 ns | ss | wake |
+| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.79 ns | ss, 1.5 V | access |
+| sae pulse | | 1.31 ns shortest | ff, 1.5 V | access |
 | retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold |
 | data loss on vdda, m-4s hold SNM reaches 0 | | 0.457 V highest | sf | hold |
 
@@ -141,7 +141,11 @@ the chosen cell ratio of 1.5.
 An access lasts from the rising edge until a stop latch in ctrl, set six stages past the sense
 delay chain, ends the wordline about 2.5 to 3.7 ns later at 1.5 V. Precharge is then a pulse of
 eleven stages, and weak keepers hold the bitlines at vddp for the rest of the cycle, so no
-precharge gate moves near the next wordline (design notes, Self-timed read cycle).
+precharge gate moves near the next wordline (design notes, Self-timed read cycle). Precharge is
+also held on while `ready` is low, so the bitlines and the sense nodes are restored after
+power-up and wake. A write drives its bitline low before the wordline rises, because `wen` comes
+from the decoder replica and `wsel` waits for `wl_en` (design notes, Write path against a strong
+cell).
 
 ## Layout
 
@@ -206,51 +210,56 @@ slice (pattern, march, access, sense, wpath, standby, wake, entry) simulate its 
 The whole sign-off is dominated by the 22 whole-macro runs (15 pattern, march, 5 wake and entry),
 each a single-thread ngspice transient of some 3,400 kit devices with the extracted slices. The
 table gives the run-minutes of each bench in the clean-clone run of `.ci/run` behind the results
-above, five simulations at once on 8 cores, summed by `python3 scripts/run_minutes.py` from the
+above, six simulations at once on 8 cores, summed by `python3 scripts/run_minutes.py` from the
 times of each run's deck and log. A run-minute is wall time of one single-thread run, so it
 includes the slowing from the runs beside it.
 
 | bench | runs | run-minutes |
 |---|---|---|
-| pattern | 15 | 333.7 |
-| wake | 5 | 75.5 |
-| hold | 10 | 40.8 |
-| wpath | 2 | 28.5 |
-| sense | 10 | 24.3 |
-| march | 1 | 21.5 |
-| rsnm | 10 | 17.8 |
-| access | 15 | 9.2 |
-| entry | 1 | 7.3 |
-| wm | 10 | 3.1 |
-| standby | 1 | 2.9 |
-| all | 80 | 564.5 |
+| pattern | 15 | 280.2 |
+| wake | 5 | 70.1 |
+| hold | 10 | 37.5 |
+| wpath | 2 | 34.4 |
+| sense | 10 | 23.1 |
+| march | 1 | 21.1 |
+| rsnm | 10 | 15.2 |
+| access | 15 | 8.0 |
+| entry | 1 | 7.1 |
+| wm | 10 | 2.9 |
+| standby | 1 | 2.3 |
+| all | 80 | 501.8 |
 
 | run | figure |
 |---|---|
-| spec check of `signoff/basram.toml`, five simulations at once while up to three other runs shared the machine | 118 min (7,083 s) |
-| run-minutes of the spec check, summed | 564 |
-| planted fault (write margin rerun at five corners, two samples) and the slice's own configuration | a few minutes, not timed separately |
+| spec check of `signoff/basram.toml`, six simulations at once, nothing else on the machine | 95 min (5,680 s) |
+| run-minutes of the spec check, summed | 502 |
+| planted fault of `signoff/basram.toml` (write margin rerun at five corners, two samples) | 73 s of wall time |
+| `signoff/basram_colslice.toml`, DRC, LVS, extraction, its row and its fault | under 1 minute |
+| `.ci/run`, whole, wall time and CPU time of every process it started | 5,780 s, 510 CPU minutes |
 
 The drawn slice made every run that holds it slower than in the first cut (a pattern run took
-11 to 14 minutes with six at once then, and 21 to 24 minutes now), because the extracted slices
+11 to 14 minutes with six at once then, and 17 to 20 minutes now), because the extracted slices
 add some 3,000 coupling capacitors and the rails' well diodes. Moving the entry case out of the
 wake bench (wake now runs 25 clocks, entry 17 at one corner) and aiming the planted bitcell fault
 at the write-margin bench instead of rsnm saved about 25 run-minutes against the first cut's
-arrangement. A looser step control (trtol=15 and TMAX 1 ns) cut a whole-macro run by a quarter,
-but its comparison with the default was not completed on the final circuit, so it is not used
-(design notes, Whole-macro simulation time). One whole sign-off is therefore still far above the
-200 CPU minutes that would fit CI's limit on a 2-core machine (564 run-minutes in the spec check
-alone), which is on the open list.
+arrangement. A looser step control (trtol=15 and TMAX 1 ns) cut a pattern run by 30%, but on the
+final circuit it read one word wrong at tt, 1.5 V through an integration artifact that the default
+step control does not show, and it saved only 2% of a wake run, so it is not used (design notes,
+Whole-macro simulation time). The 15 pattern runs that the specification's rows name (five corners
+at 1.4, 1.5 and 1.95 V) cost 280 run-minutes with six at once. A run alone took 14 of the 25
+minutes that it took with six at once in the first cut (design notes, Whole-macro simulation time),
+so the pattern runs alone still come to about 155 CPU minutes, and with the five wake runs one
+whole sign-off stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (502
+run-minutes in the spec check), which is on the open list.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built yet: the
 real-number model and its row, the sequencer's own bench, reset test and flow rows, the planted
 faults that come with those parts, the setup and hold sweep and the decoder copy with a3 tied
-low, the write path's bitline at the flip (92.4 mV against the own 50 mV budget since the slice
-was drawn), the CI time, the crossings that gave no figure or were not repeated on the final
-circuit, the slice array that is not a cell of its own, vdda at wake at ff (23 mV from the hold
-bench's rail against the plan's 20 mV) and a negative latch split that the sense bench prints at
-ss and sf. Design notes, one for each failure met along
+low, the CI time, the write path's bitline at one crossing (51.2 mV at ff, 70 C, 1.95 V with res
+and cap high, against the own 50 mV budget), the sense bench's crossing at fs, 0 C that gives no
+figure, the slice array that is not a cell of its own, and vdda at wake at ff (23 mV from the hold
+bench's rail against the plan's 20 mV). Design notes, one for each failure met along
 the way, are in `doc/notes/`, and the review of the plan and of the first cut, with the run that
 covers each finding, is in `doc/design_review.rst`.
