@@ -27,7 +27,9 @@ clock to dout                          4.15      3.69      3.39      3.23      2
 =====================================  ========  ========  ========  ========  ========
 
 The figures are from the access bench at 1.5 V with the extracted slice
-(``signoff sim signoff/basram.toml access --corner CORNER --samples 0``).
+(``signoff sim signoff/basram.toml access --corner CORNER --samples 0``), run before ``wen`` was
+taken from the decoder replica. In the clean-clone sign-off after that change the longest wordline
+pulse at ss reads 3.79 ns and clock to dout 4.15 ns (README, Results).
 
 Bitlines above the supply
 -------------------------
