@@ -206,7 +206,7 @@ xws1b ws1_n wsel1 vddp vss basram_ctrl_inv_wn6_wp12
 * wen is taken from the replica four stages ahead of rep_n, so the driver through the extracted
 * wire has the bitline low before the wordline rises. wsel still waits for wl_en, so an early or
 * glitching wen moves only the driver's own nodes.
-xwe0 go_n rp5 wen_p vddp vss basram_ctrl_nor2
+xwe0 go_n rp5 wen_p vddp vss basram_ctrl_nor2 $ rp5 arrives last, so it takes the input at the output
 xwen wen_p we_q wen_n vddp vss basram_ctrl_nand2
 xwenb wen_n wen vddp vss basram_ctrl_inv_wn1p5_wp3 $ 16 slices and the wire across the macro
 
@@ -276,6 +276,6 @@ xpq16 pq15 pq16 vddp vss basram_ctrl_inv_l0p35
 xpr1 pq16 pq5 pr_n vddp vss basram_ctrl_nand2_wn1_wp1
 * held on while ready is low, so the sense nodes are restored after power-up and wake, when
 * no access has yet ended to start a pulse
-xpr2 pr_n rdy pr vddp vss basram_ctrl_nand2_wn2p4_wp1p5
+xpr2 pr_n rdy pr vddp vss basram_ctrl_nand2_wn2p4_wp1p5 $ series pair near the pull-down of the 1/2 um inverter it replaced
 xpr3 pr pre_n vddp vss basram_ctrl_inv_wn3_wp6 $ 144 precharge gates
 .ends basram_ctrl

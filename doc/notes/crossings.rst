@@ -120,4 +120,7 @@ crossings, because the driver reached the bitline after the wordline had risen a
 flipped while its bitline was still falling. With ``wen`` taken from the decoder replica (note
 Write path against a strong cell) every crossing writes every cell, and the bitline at the flip
 reads 22 to 44 mV except at ``ff_rc_high`` (ff, 70 C, 1.95 V), where it reads 51.2 mV against the
-50 mV budget. That case is on the open list.
+50 mV budget. Its waveforms show the same race in a smaller form: at the fast corner and high
+supply the bitline falls within 0.1 ns of ``wsel``, the wordline is already up, and the cell flips
+on the tail of that fall (the bitline reads 51 mV at the flip and 8 mV 0.25 ns later). That case
+is on the open list.

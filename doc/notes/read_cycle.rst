@@ -106,5 +106,7 @@ Sense nodes not restored before the first access
   not ready after power-up and at wake, and ``pre_n`` rises half a clock before the first access.
   The sense bench drives ``ready`` low until after its first edge, as the sequencer does. With the
   change both latch nodes stood at 1.59 and 1.56 V before the first read at ss, and that read split
-  by 355 and 333 mV (``signoff sim signoff/basram.toml sense --corner ss --samples 0 --at vdd=1.5``).
+  by 355 and 333 mV (``signoff sim signoff/basram.toml sense --corner ss --samples 0 --at vdd=1.5``,
+  extracted slice). The clean-clone sign-off run prints a least latch split of 289 to 359 mV at
+  every corner under mismatch.
   The same bench with the earlier gate still began with the nodes 0.88 V apart.

@@ -81,7 +81,9 @@ Self-timed read cycle, Failures met), a fault of the circuit that the default st
 passed by a small margin. The pulse was lengthened.
 
 The comparison was repeated on the mended circuit with ``wen`` taken from the replica (note Write
-path against a strong cell), two copies of the project, four whole-macro runs side by side:
+path against a strong cell), two copies of the project, four whole-macro runs side by side, each
+with the extracted slices (``signoff sim signoff/basram.toml pattern --corner tt --samples 0 --at
+vdd=1.5``):
 
 =================================  ======  ================  ==============  =========  ===============  ========
 step control                       errors  ``split_min_mv``  ``bl_over_mv``  peak (mA)  charge r/w (pC)  CPU (s)

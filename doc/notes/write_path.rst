@@ -70,7 +70,7 @@ the 50 mV budget, while every cell was still written within 0.79 ns.
 A run without mismatch separated the causes (``signoff sim signoff/basram.toml wpath --corner fs
 --samples 0 --at vdd=1.5``, with and without ``--schematic``). The schematic slice, keepers
 included, gave 26.5 mV and the extracted slice 64.0 mV. A keeper (0.42/0.5 um, fs, 70 C) sources
-only 18 uA into a bitline at 90 mV, about 7 mV across the driver and mux, so the keepers are not
+only 18 uA into a bitline at 90 mV (operating point of the one kit device, run by hand), about 7 mV across the driver and mux, so the keepers are not
 the cause. The waveforms showed that the extracted slice's wire on ``wen``, its complement and the
 driver gates delay the driver. The gate of the driver device rose 0.25 ns later than on the
 schematic, the bitline began to fall only after ``wsel`` had fully risen, and the wordline was up
@@ -81,7 +81,7 @@ and ``go_n``), and its buffer drives 1.5/3 um in place of 1/2 um. ``wsel`` still
 ``wl_en``, so a ``wen`` that rises before the registers have settled can only move the driver's
 own nodes, never a bitline. The same run then gave 23.0 mV and a write time of 0.49 ns.
 
-Under mismatch (``--samples 2``) the worst of 256 cells flipped with its bitline at 30.1 and
+With the extracted slice under mismatch (``--samples 2``) the worst of 256 cells flipped with its bitline at 30.1 and
 30.5 mV, and every cell was written within 0.59 ns. At the crossings of the ranges the figure reads
 22 to 44 mV, and 51.2 mV at ff, 70 C, 1.95 V with res and cap high (note Crossings). The clean-clone
 sign-off run gave 30.7 and 31.6 mV.

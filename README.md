@@ -259,7 +259,8 @@ real-number model and its row, the sequencer's own bench, reset test and flow ro
 faults that come with those parts, the setup and hold sweep and the decoder copy with a3 tied
 low, the CI time, the write path's bitline at one crossing (51.2 mV at ff, 70 C, 1.95 V with res
 and cap high, against the own 50 mV budget), the sense bench's crossing at fs, 0 C that gives no
-figure, the slice array that is not a cell of its own, and vdda at wake at ff (23 mV from the hold
+figure, the crossings of the other benches that were not repeated after the last two control
+changes, the slice array that is not a cell of its own, and vdda at wake at ff (23 mV from the hold
 bench's rail against the plan's 20 mV). Design notes, one for each failure met along
 the way, are in `doc/notes/`, and the review of the plan and of the first cut, with the run that
 covers each finding, is in `doc/design_review.rst`.
