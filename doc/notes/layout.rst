@@ -126,7 +126,7 @@ The extraction finds 189 fF of wiring, of which 11 fF is on ``st`` and 14 fF on 
 buffer) where ``st`` has short ones. This 3 fF difference is the largest systematic imbalance
 that the drawing adds to the latch.
 
-A full run of the configuration takes about 20 s.
+A full run of the configuration, with the slice array of the design notes, Slice array, takes about 32 s.
 
 Failures met
 ------------
@@ -163,7 +163,8 @@ Abutment
   Three slices placed side by side gave psdm.1 errors between the pull-ups of abutting cells,
   0.17 um apart across the cell edge. A single slice did not show them, because Magic closes
   implant gaps between the cells that it places when it writes the GDS. The cell was widened from 3.50 to 3.71 um with its devices
-  moved 0.105 um in from each side.
+  moved 0.105 um in from each side. The 16 abutted slices are now a cell of their own in the
+  slice's configuration, which checks every joint (design notes, Slice array).
 
 Output edge before ``sae``
   The first version of the testbench measured the delay to the output and found no crossing
