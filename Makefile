@@ -11,7 +11,7 @@ JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BENCH ?= pattern
 CORNER ?= tt
 
-.PHONY: all setup cosim test pytest signoff generate check-generated pattern march bench vmin sequencer layout clean
+.PHONY: all setup cosim test pytest signoff generate check-generated pattern march bench vmin sequencer flow model layout clean
 
 all: generate
 
@@ -63,11 +63,17 @@ build/rtl/basram_seq.vvp: rtl/basram_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# the sequencer's own Icarus test, which fails on any unknown output after reset
+# the sequencer's bench around the macro model and its reset test, as the logic bench runs them
 sequencer:
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/basram_seq_tb.vvp rtl/basram_seq.sv tests/basram_seq_tb.sv
-	vvp -n build/rtl/basram_seq_tb.vvp
+	bash scripts/logic.sh
+
+# the sequencer through the OpenROAD flow on sky130hd, about one CPU minute, as the flow bench runs it
+flow:
+	bash scripts/flow.sh
+
+# the model's parameters and its check against the extracted slice at one corner
+model: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
 
 # the test command: unit tests, then the whole sign-off of every configuration
 test: setup check-generated pytest sequencer signoff
@@ -93,12 +99,19 @@ bench: setup cosim layout
 vmin: setup
 	$(PYTHON) scripts/vmin.py
 
-# the drawn column slice, from the Magic script
-layout: build/layout/basram_colslice.gds
+# the drawn slice, and the 16 slices abutted as the macro places them
+layout: build/layout/basram_colslice.gds build/layout/basram_slicearray.gds
 
+# magic exits 0 after an error in its script, so a stale GDS is removed first and the new one required
 build/layout/basram_colslice.gds: layout/basram_colslice.tcl
 	mkdir -p build/layout
+	rm -f $@
 	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	test -s $@
+
+build/layout/basram_slicearray.gds: layout/basram_slicearray.tcl build/layout/basram_colslice.gds
+	LAYOUT_SLICE=build/layout/basram_colslice.gds LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	test -s $@
 
 clean:
 	rm -rf build
@@ -107,3 +120,31 @@ clean:
 .PHONY: crossings
 crossings: setup layout
 	$(PYTHON) scripts/crossings.py
+
+# supply sweeps down to 1.3 V, outside CI; each leaves build/sweeps/BENCH/table.rst
+SWEEP_JOBS ?= $(JOBS)
+SWEEP_SUPPLIES := 1.3 1.35 1.4 1.5 1.6 1.7 1.8 1.9 1.95
+.PHONY: sweep-pattern sweep-access sweep-rsnm sweep-wm pin-timing fault-a3 fault-wake-count
+
+sweep-pattern: setup cosim layout
+	$(PYTHON) scripts/sweep_record.py pattern --vdd 1.3 1.35 --figure errors --jobs $(SWEEP_JOBS)
+
+sweep-access: setup cosim layout
+	$(PYTHON) scripts/sweep_record.py access --vdd $(SWEEP_SUPPLIES) --samples 0 --figure tcq_ns:2 read_errors --max read_errors=0 --jobs $(SWEEP_JOBS)
+
+sweep-rsnm: setup cosim layout
+	$(PYTHON) scripts/sweep_record.py rsnm --vdd $(SWEEP_SUPPLIES) --samples 2 --figure snm_m4s_mv:1 flips --jobs $(SWEEP_JOBS)
+
+sweep-wm: setup cosim layout
+	$(PYTHON) scripts/sweep_record.py wm --vdd $(SWEEP_SUPPLIES) --samples 2 --figure wm_m4s_mv:1 --jobs $(SWEEP_JOBS)
+
+# setup and hold at the pins, bisected at 1.5 V at every corner
+pin-timing: setup cosim layout
+	$(PYTHON) scripts/pin_timing.py --vdd 1.5 --jobs $(SWEEP_JOBS)
+
+# planted bugs in a patched copy under build/faults; each exits 0 only when its benches show the bug
+fault-a3: setup
+	$(PYTHON) scripts/planted_copy.py tests/faults/rowdec_a3_low.patch build/faults/a3 --bench march pattern --expect "march.errors>0" "pattern.errors==0" --jobs 2
+
+fault-wake-count: setup
+	$(PYTHON) scripts/planted_copy.py tests/faults/wake_count.patch build/faults/wake_count --bench wake --expect "wake.clocks==5" "wake.errors==0"

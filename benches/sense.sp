@@ -8,15 +8,16 @@ vvddp vddp 0 {vdd}
 vvdda vdda 0 {vdd}
 vvss vss 0 0
 
-* amplifiers fired every 3.5 ns while the input difference ramps from -90 to +90 mV
+* amplifiers fired every 4.5 ns while the input difference ramps from -90 to +90 mV
 * around vdd less 100 mV
+* sae stays high 2.2 ns, because a firing a few mV from the offset regenerates for over 1 ns at fs, 0 C
 vinp inp_s 0 pwl(0 {vdd-0.145} 216n {vdd-0.055})
 vinn inn_s 0 pwl(0 {vdd-0.055} 216n {vdd-0.145})
 rinp inp_s inp 100
 rinn inn_s inn 100
-vapre apre_s 0 pulse({vdd} 0 2n 0.1n 0.1n 0.7n 3.5n)
-vsel sel_s 0 pulse({vdd} 0 2.95n 0.1n 0.1n 0.7n 3.5n)
-vasae asae_s 0 pulse(0 {vdd} 4n 0.1n 0.1n 1.2n 3.5n)
+vapre apre_s 0 pulse({vdd} 0 2n 0.1n 0.1n 0.7n 4.5n)
+vsel sel_s 0 pulse({vdd} 0 2.95n 0.1n 0.1n 0.7n 4.5n)
+vasae asae_s 0 pulse(0 {vdd} 4n 0.1n 0.1n 2.2n 4.5n)
 rapre apre_s apre_n 100
 rsel sel_s sel_n 100
 rasae asae_s asae 100

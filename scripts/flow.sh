@@ -9,6 +9,7 @@ work=$root/build/flow
 results=$work/results/sky130hd/basram_seq/base
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rules=$PDK_ROOT/sky130A/libs.tech/openlane
+deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
@@ -73,6 +74,73 @@ run_corner() {
 }
 run_corner slow sky130_fd_sc_hd__ss_n40C_1v44.lib rules.openrcx.sky130A.max.calibre
 run_corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib rules.openrcx.sky130A.min.calibre
+
+# kit's klayout drc on the final gds
+python=${PYTHON_EXE:-python3}
+drc=$work/klayout_drc
+test -f "$results/6_final.gds" || fail "no 6_final.gds"
+test -f "$deck" || fail "no DRC deck at $deck"
+mkdir -p "$drc"
+
+# the flow writes the block's own pins on the pin purpose (datatype 16) alone, which the deck
+# does not read as metal, so they are copied onto drawing (20) first, as Magic reads them
+cat >"$drc/pins.py" <<'PY'
+import sys
+import klayout.db as db
+
+gds, output, top_name = sys.argv[1:]
+layout = db.Layout()
+layout.read(gds)
+top = layout.cell(top_name)
+if top is None or top.child_instances() == 0:
+    sys.exit(f"no placed cell {top_name} in {gds}")
+
+copied = 0
+for layer in range(67, 73):
+    pin = layout.find_layer(layer, 16)
+    if pin is not None:
+        top.shapes(layout.layer(layer, 20)).insert(top.shapes(pin))
+        copied += top.shapes(pin).size()
+layout.write(output)
+print(f"pin shapes copied to drawing = {copied}")
+PY
+
+cat >"$drc/count.py" <<'PY'
+import sys
+import klayout.rdb as rdb
+
+report, top_name = sys.argv[1:]
+database = rdb.ReportDatabase("drc")
+database.load(report)
+if database.top_cell_name != top_name:
+    sys.exit(f"report is for {database.top_cell_name!r}, not {top_name}")
+
+# one rule of each group asked for, so that a group that did not run is not read as clean
+names = {category.name() for category in database.each_category()}
+missing = {"npc.2", "m3.6", "m1_OFFGRID"} - names
+if missing:
+    sys.exit(f"no rule {', '.join(sorted(missing))} in the report")
+
+for category in database.each_category():
+    if category.num_items():
+        print(f"rule {category.name()} = {category.num_items()}")
+print(f"result drc_violations = {database.num_items()}")
+PY
+
+"$python" "$drc/pins.py" "$results/6_final.gds" "$drc/drc.gds" basram_seq >"$drc/drc.log" 2>&1 \
+  || fail "copying the pins for DRC failed, see build/flow/klayout_drc/drc.log"
+klayout -b -r "$deck" -rd input="$drc/drc.gds" -rd top_cell=basram_seq -rd report="$drc/drc.lyrdb" \
+  -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 >>"$drc/drc.log" 2>&1 \
+  || fail "KLayout DRC failed, see build/flow/klayout_drc/drc.log"
+test -s "$drc/drc.lyrdb" || fail "KLayout DRC wrote no report"
+"$python" "$drc/count.py" "$drc/drc.lyrdb" basram_seq >"$drc/count.log" 2>&1 \
+  || fail "the DRC report is unreadable or incomplete, see build/flow/klayout_drc/count.log"
+drc_violations=$(sed -n 's/^result drc_violations = \([0-9][0-9]*\)$/\1/p' "$drc/count.log")
+[[ $(wc -w <<<"$drc_violations") -eq 1 ]] || fail "no single DRC count in build/flow/klayout_drc/count.log"
+if [[ $drc_violations -ne 0 ]]; then
+  sed -n 's/^rule /  /p' "$drc/count.log" >&2
+  fail "KLayout DRC found $drc_violations violations, see build/flow/klayout_drc/drc.lyrdb"
+fi
 
 # figures
 pick() {

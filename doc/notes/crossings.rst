@@ -73,7 +73,7 @@ every crossing    wm        write margin 256.3 to 758.8 mV                     h
 ``sf_hot``        sense     160.0                                              held
 ``ff_rc_high``    sense     190.0                                              held
 ``ss_rc_low``     sense     154.2                                              held
-``fs_cold``       sense     no figure                                          missed
+``fs_cold``       sense     118.1                                              held
 ``ss_cold``       hold      hold SNM 302.0 mV, 246.5 mV at 0.8 V               held
 ``ss_rc_low``     hold      302.0 mV, 246.5 mV at 0.8 V                        held
 ``ff_hot_low``    hold      326.9 mV, 223.2 mV at 0.8 V                        held
@@ -108,12 +108,12 @@ read five whole words wrong. The bitlines were split by 1.5 V at ``sae``, and do
 of the read before, because the sense pulse was lost (design notes, Self-timed read cycle). With
 the stop latch six stages past the sense chain the same crossing reads no error.
 
-At ``fs_cold`` the sense bench prints no figure. Its offset sweep fires every amplifier once every
-3.5 ns on a slow input ramp, and two of the 32 amplifiers (``out3`` and ``out6``) left more than
-four firings undecided when the outputs were sampled, which the measurement refuses. With slow n
-devices and a cold junction the latch regenerates slowest from a small input, so the bench's
-sampling window, not the amplifier, is the first suspect. A repeat with the final control block
-failed the same way on ``out6``. The case is on the open list.
+At ``fs_cold`` the sense bench printed no figure. Its offset sweep fired every amplifier once every
+3.5 ns with a 1.2 ns enable pulse on a slow input ramp, and two of the 32 amplifiers (``out3``
+and ``out6``) left more than four firings undecided when the outputs were sampled, which the
+measurement refuses. With slow n devices and a cold junction the latch regenerates slowest from
+a small input. The bench now fires every 4.5 ns with a 2.2 ns pulse (design notes, Sense
+amplifier), and the crossing reads 118.1.
 
 On the earlier control block the write path's bitline stood at 140 to 240 mV at the flip at three
 crossings, because the driver reached the bitline after the wordline had risen and the cell

@@ -12,7 +12,7 @@ the kit's threshold mismatch.
 
 The sense bench measures two things in one transient, under mismatch:
 
-* 32 separately instanced amplifiers are fired every 3.5 ns while a shared differential input
+* 32 separately instanced amplifiers are fired every 4.5 ns while a shared differential input
   ramps from -90 to +90 mV around vdd less 100 mV. The offset of each amplifier is the input
   at which its decision steps from 0 to 1, placed where the fewest decisions disagree.
 * Two column slices with ctrl and rowdec read eight rows, so 32 cells discharge their bitlines.
@@ -46,8 +46,9 @@ ff, 70 C, 1.95 V  6.2 and 8.9             1927              845 and 855
 fs, 70 C, 1.5 V   5.5 and 8.9             1498 and 1500     589 and 598
 ================  ======================  ================  ======================
 
-The worst single offset in these runs was 19 mV. The ramp moves 3 mV between firings, so each
-offset is known to within 1.5 mV. Note that a sigma taken from 32 amplifiers has a standard
+The worst single offset in these runs was 19 mV. The ramp moved 3 mV between firings in these
+runs, so each offset was known to within 1.5 mV (1.9 mV with the 4.5 ns firing period of the
+bench now). Note that a sigma taken from 32 amplifiers has a standard
 error of about 13%, and one outlier moves it further, so the two samples differ.
 
 Failure met
@@ -55,5 +56,13 @@ Failure met
 
 At ss, 0 C the first version of the bench fired ``sae`` for 0.7 ns. Amplifiers whose input was
 within about 6 mV of their offset had not resolved when the decision was sampled, and the
-measurement refused the run. The ``sae`` pulse of the bench is now 1.2 ns, and up to four
+measurement refused the run. The ``sae`` pulse of the bench became 1.2 ns, and up to four
 undecided firings per amplifier are left out of the fit. More than four still fail the run.
+
+At fs, 0 C (a crossing of the ranges, design notes, Crossings) the same happened with the 1.2 ns
+pulse. Amplifier ``out6`` of the first sample left five firings undecided, at inputs from 12 to
+24 mV below zero, with its outputs still within 0.6 V of each other when sampled. Slow n devices
+at 0 C regenerate slowest from an input a few mV off the offset. The bench now fires every 4.5 ns
+with a 2.2 ns pulse, over the same 216 ns ramp, so a step of the input between firings is 3.8 mV
+instead of 2.9 mV. The crossing then read a split over offset sigma of 118.1
+(``python3 scripts/crossings.py fs_cold-sense``, extracted slices, schematic amplifiers).

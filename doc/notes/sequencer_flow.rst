@@ -18,7 +18,8 @@ array_on   output     array supply switch
 =========  =========  ==================================================
 
 The flow is set up in ``flow/config.mk`` and constrained by ``flow/constraint.sdc``.
-``scripts/flow.sh`` runs it from scratch under ``build/flow`` and then times the final database.
+``scripts/flow.sh`` runs it from scratch under ``build/flow``, times the final database and
+runs the PDK's DRC deck on the final GDS.
 
 Constraints
 -----------
@@ -102,9 +103,56 @@ setup_slack_fast_ns    4.8613    rst_n to reset_sync[1], against the 5 ns bound
 hold_slack_fast_ns     0.1553    reset_sync[0] to reset_sync[1]
 =====================  ========  ==========================================================
 
-The last run took 73 s of wall time and 73 CPU s (61 s user, 11 s system) on one thread
-(``NUM_CORES`` = 1, the script's default). The flow's steps took 44 s of it, global and
-detailed routing 21 s, and the detailed router's peak memory was 0.58 GB.
+The last run took 78 s of wall time and 75 CPU s (63 s user, 12 s system) on one thread
+(``NUM_CORES`` = 1, the script's default), as measured by ``/usr/bin/time`` around the command
+above on a machine shared with other jobs. The flow's steps took 47 s of it, global and
+detailed routing 19 s, and the DRC step 5 s. The detailed router's peak memory was 0.59 GB and
+KLayout's 0.4 GB.
+
+Layout DRC
+----------
+
+After the timing checks, ``scripts/flow.sh`` runs the PDK's own KLayout deck
+(``sky130A_mr.drc`` in the PDK's KLayout set-up, release 2024.2.11_01.09) on ``6_final.gds``,
+on one thread. The front-end, back-end and off-grid groups are enabled. The seal ring and
+floating metal groups are left off, as the deck has them by default.
+
+The flow writes the block's own pins on the pin purpose (datatype 16) alone, and the deck reads
+metal from the drawing purpose (datatype 20) only. Magic reads both as metal. The step
+therefore copies the top cell's pin shapes on li1 to met5 onto drawing, in a copy of the GDS
+under ``build/flow/klayout_drc``, and runs the deck on that copy. The flow's own GDS is left as
+it is. Run on the unchanged GDS, the deck reported one violation of m3.6 (metal3 area) at the
+``periph_on`` pin, whose route ends 0.66 um short of the die edge. The command was run from
+the top of the checkout::
+
+   klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+     -rd input=build/flow/results/sky130hd/basram_seq/base/6_final.gds -rd top_cell=basram_seq \
+     -rd report=$PWD/build/flow/klayout_drc/unchanged.lyrdb -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1
+
+The script stops with a message on stderr, before the figures are printed, when the deck finds
+any violation, when KLayout or the pin copy exits with an error, or when the report is missing,
+cannot be read, names another top cell or lacks one rule of each enabled group (npc.2, m3.6,
+m1_OFFGRID). The failing rules are listed on stderr with their counts, and the markers are in
+``build/flow/klayout_drc/drc.lyrdb``.
+
+The result below is from the routed layout, in the same run of
+``signoff sim signoff/basram.toml flow --corner tt --out build/signoff/flow`` as the figures
+above.
+
+===================  =====
+DRC result           value
+===================  =====
+rules in the report  236
+violations           0
+===================  =====
+
+The reset synchronizer's constant input is the tie cell ``sky130_fd_sc_hd__conb_1``
+(``reset_sync[0]$_DFF_PN0__1``). Beside some cells it breaks rule npc.2 (signoff's help on
+closing, sky130hd section). In this placement it abuts the ``rst_n`` input buffer (``input2``,
+``sky130_fd_sc_hd__buf_2``) on one side and a filler on the other, and the deck finds no npc.2
+violation, so no placement padding is set. If a later placement breaks the rule, the DRC step
+fails. The cure given there is ``set_placement_padding -left 1 -right 1`` on the tie cell before
+each legalization.
 
 Flow traps
 ----------
@@ -118,7 +166,3 @@ took 1.7 ns and 1.8 ns at the slow corner. ``BUFFER_PORTS_ARGS`` now names
 The flow passes the number after ``-period`` in the SDC to abc as a target in picoseconds, so
 the 20 ns clock would have asked abc for 20 ps. ``ABC_CLOCK_PERIOD_IN_PS`` is set to 20000. This
 was found by reading the flow's make variables, and no run was made without the setting.
-
-The reset synchronizer's constant input is a ``sky130_fd_sc_hd__conb_1`` tie cell. On this
-machine that cell has broken rule npc.2 beside some neighbours in a full DRC of the GDS. The
-block's GDS has not been through KLayout's or Magic's DRC, so that rule is not checked here.
