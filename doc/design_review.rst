@@ -23,17 +23,19 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - Master-slave input registers in ctrl and iobit, wordline enable from a replica of the
        decoder path, write enable and column selects inside the wordline pulse, precharge only
        after the wordline falls.
-     - pattern and pattern_typical, every input changing 0.5 ns after each rising edge. The sweep
-       of the input change time across the cycle (setup and hold at the pins) is not built yet and
-       is on the open list.
+     - pattern and pattern_typical, every input changing 0.5 ns after each rising edge, and
+       ``make pin-timing``, which bisects the input change time at every corner and records setup
+       and hold at the pins (at most 0.147 ns and 0.078 ns at 1.5 V, design notes, Setup and hold
+       at the pins).
    * - R2
      - The wake count ended at the launch of the first read, and an address-order checkerboard read
        lets a refused read or a dead sense enable pass, since isolated dout reads 0000.
      - serious
      - The count ends at the edge that captures the first correct word. Consecutive reads expect
        complementary words, so every checked read moves dout, and a missing measure fails the run.
-     - wake (wake_clocks, wake_data) and the read order of pattern. The copy of the sequencer with
-       one more count step, which must read 5, is on the open list.
+     - wake (wake_clocks, wake_data) and the read order of pattern. ``make fault-wake-count`` runs
+       wake on a copy of the sequencer with one more count step and reads 5 clocks, and the logic
+       bench fails on the same patch (design notes, Planted copies).
    * - R3
      - A wake bench priced like a pattern run never reaches the retention rail, because vdda falls
        only through leakage.
@@ -82,7 +84,8 @@ is not built yet, the item is on the open list in ``signoff/pending``.
        equal and words w, w^4 and w^8 hold the same data.
      - moderate
      - An own bench with a distinct word at every address, each bit at both polarities.
-     - march at tt. The copy with a3 tied low, which must fail march, is on the open list.
+     - march at tt. ``make fault-a3`` runs a copy of the decoder with a3 tied low, which reads
+       123 wrong bits in march and none in the checkerboard (design notes, Planted copies).
    * - R10
      - The kit's skew names are the reverse of its library comment.
      - moderate

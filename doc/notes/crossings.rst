@@ -54,25 +54,26 @@ Results
 Worst value over the two samples where the bench has mismatch. The control block changed while
 the crossings were run (the stop latch moved from two to six stages past the sense chain, the
 precharge pulse from five to eleven stages, ``wen`` moved to the decoder replica, and ``pre_n`` is
-held low while ``ready`` is low). The access, colslice, sense, wm, hold and pattern runs were
-made before the last two changes, which move no read timing. The rsnm and wpath runs and the
-hold run at ``ss_rc_low`` were made again on the final circuit, with the read-disturb bitlines
-75 mV above the rail.
+held low while ``ready`` is low). Every run in the table was made on the final circuit: the rsnm
+and wpath runs after the ``wen`` change, and the access, colslice, sense, wm, hold and pattern
+runs after the ``pre_n`` change, with the sense bench's 4.5 ns firing period
+(``CROSSINGS_JOBS=2 python3 scripts/crossings.py '*-pattern' '*-access' '*-colslice' '*-wm'
+'*-hold' '*-sense'``, 36 runs, 116.2 CPU minutes).
 
 ================  ========  =================================================  ============
 crossing          bench     figures                                            limits
 ================  ========  =================================================  ============
-every crossing    access    tcq 1.68 to 4.15 ns, register margin 0.228 to      held
-                            0.447 ns, latch split 359 to 631 mV
+every crossing    access    tcq 1.67 to 4.15 ns, register margin 0.220 to      held
+                            0.419 ns, latch split 367 to 600 mV
 every crossing    colslice  decide 84.5 to 227.7 ps                            held
 every crossing    wm        write margin 256.3 to 758.8 mV                     held
 ``ff_cold_high``  pattern   0 errors, also at 1.4 V                            held
-``ss_cold``       sense     split over offset 154.2                            held
-``ff_hot_low``    sense     158.1                                              held
-``ff_cold_high``  sense     180.1                                              held
-``sf_hot``        sense     160.0                                              held
-``ff_rc_high``    sense     190.0                                              held
-``ss_rc_low``     sense     154.2                                              held
+``ss_cold``       sense     split over offset 152.5                            held
+``ff_hot_low``    sense     157.7                                              held
+``ff_cold_high``  sense     187.0                                              held
+``sf_hot``        sense     163.5                                              held
+``ff_rc_high``    sense     184.6                                              held
+``ss_rc_low``     sense     152.5                                              held
 ``fs_cold``       sense     118.1                                              held
 ``ss_cold``       hold      hold SNM 302.0 mV, 246.5 mV at 0.8 V               held
 ``ss_rc_low``     hold      302.0 mV, 246.5 mV at 0.8 V                        held

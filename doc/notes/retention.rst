@@ -101,40 +101,41 @@ released. Every post script fails on a transient fallback of the operating point
 Results
 -------
 
-Figures from the schematic, one ``signoff sim signoff/basram.toml BENCH --corner CORNER`` run
-each. The hold bench ran two mismatch samples at every corner, and the table gives the range.
+Figures from the clean-clone sign-off of 72785cb. The hold bench is schematic transistors and ran
+two mismatch samples at every corner, and the table gives the range. The wake and standby benches
+hold the drawn and extracted slices.
 
 =======  ==============  ==============  ===============  ===============  ==============
 corner   vdda_ret_v      clamp_drop_v    snm_m4s_mv       snm_0v8_m4s_mv   loss_vdda_v
 =======  ==============  ==============  ===============  ===============  ==============
-tt       1.291 to 1.292  0.508 to 0.510  417.4 to 419.7   235.2 to 236.8   0.329 to 0.329
+tt       1.290 to 1.292  0.508 to 0.510  417.4 to 419.7   235.2 to 236.8   0.329 to 0.329
 ss       0.944 to 0.946  0.554 to 0.556  302.0 to 304.1   246.5 to 247.7   0.419 to 0.420
 ff       1.482 to 1.484  0.466 to 0.468  468.7 to 473.5   223.2 to 225.8   0.307 to 0.311
-sf       1.026 to 1.027  0.473 to 0.474  269.2 to 269.6   178.2 to 178.4   0.429 to 0.431
-fs       1.035 to 1.036  0.464 to 0.465  412.6 to 413.3   315.7 to 317.0   0.153 to 0.155
+sf       1.026 to 1.027  0.473 to 0.474  239.8 to 242.6   154.8 to 156.7   0.454 to 0.457
+fs       1.039 to 1.039  0.461 to 0.461  408.0 to 411.5   298.9 to 302.9   0.184 to 0.189
 =======  ==============  ==============  ===============  ===============  ==============
 
 =======  ======  ======  ===========  ===========  =======  ============  ==============
 corner   clocks  errors  vdda_wake_v  vddp_wake_v  peak_ma  wake_peak_ma  vddp_settle_ns
 =======  ======  ======  ===========  ===========  =======  ============  ==============
-tt       4       0       1.292        0.050        1.64     6.31          10.5
-ss       4       0       0.945        0.028        0.93     2.05          11.4
-ff       4       0       1.486        0.144        2.15     8.63          10.3
-sf       4       0       1.028        0.037        0.82     2.49          11.0
-fs       4       0       1.041        0.061        1.04     3.39          11.0
+tt       4       0       1.292        0.041        2.35     2.35          6.8
+ss       4       0       0.945        0.024        1.41     1.41          12.9
+ff       4       0       1.507        0.123        2.76     3.00          6.3
+sf       4       0       1.028        0.031        1.28     1.37          10.7
+fs       4       0       1.040        0.058        1.56     1.56          10.7
 =======  ======  ======  ===========  ===========  =======  ============  ==============
 
-The wake runs at ss, ff, sf and fs were made before the last changes to the half cell and to
-ctrl, and are to be repeated on the current netlist. The second wake read back the word written
-at the entry edge with no error at every corner, and captured it at the fourth edge as well.
-``peak_ma`` is the supply current while the headers open, in the first half clock after the wake
-edge. ``wake_peak_ma`` covers the two clocks up to ready
-and is set by the first precharge after wake, at the falling edge, which restores all 64
-bitlines from the low level that retention left. A read cycle at the same corner peaks at 4.8 mA
-(tt) and 6.9 mA (ff) in its own precharge, so this is the periphery's normal peak and not inrush
-through the headers. vdda at the wake edge matches the hold bench's retention rail within 2 mV at
-tt, ss and sf, 4 mV at ff and 6 mV at fs. In the macro the bitlines sit at the collapsed vddp
-(up to 0.14 V at ff) rather than at 0 V, and take a little less leakage from the array.
+The second wake read back the word written at the entry edge with no error, and captured it at
+the fourth edge as well (entry bench, ss). ``peak_ma`` is the supply current while the headers
+open, in the first half clock after the wake edge. ``wake_peak_ma`` covers the two clocks up to
+ready. At tt, ss and fs the highest current of the two clocks is the one while the headers
+open. That is expected, because precharge is held on while ready is low, so the bitlines charge
+with vddp as the headers open rather than at the first precharge after wake, but no waveform of
+the bitlines at wake was read to confirm it. vdda at the wake edge matches the
+hold bench's retention rail within 2 mV at tt, ss, sf and fs.
+
+Standby at tt, 27 C, 1.8 V reads 7.83 nA, with vdda at 1.292 V, and vdda moves 0.03 mV over the
+averaging window.
 
 Once precharge was held on while ready is low, the clean-clone sign-off of 72785cb read vdda at
 the wake edge as 1.507 V at ff (1.5067 V from the operating point to the edge), 23 mV above the
@@ -146,9 +147,6 @@ rail by 12 to 14 mV, since the leakage of the mismatched cells is larger on aver
 whole macro raises it by 11 mV through the level of its bitlines and its periphery in retention.
 Against the rail of the same nominal devices, vdda at the wake edge is within the 20 mV that the
 design review asks of the wake bench (R3).
-
-Standby at tt, 27 C, 1.8 V reads 8.27 nA, with vdda at 1.292 V and vddp at 47 mV. vdda moves
-0.007 mV over the averaging window.
 
 Failures met
 ------------

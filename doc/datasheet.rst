@@ -1,0 +1,611 @@
+basram datasheet
+================
+
+basram is a 16-word by 16-bit static RAM hard macro on SKY130 with a retention mode. Its 256 6T
+cells are placed as 8 rows of 32 columns, and each output bit has a column slice of two columns
+with its own latch sense amplifier and write driver. A read or a write is registered at the
+rising clock edge and completes within the same cycle on a self-timed wordline. The macro runs
+from a single supply (vdd) through two power switches, one for the periphery (vddp) and one for
+the array (vdda). In retention the periphery is off and a diode-connected NMOS clamp holds the
+array rail below vdd. A small synchronous sequencer (``basram_seq``) steps the switches, the output
+isolation and the ready signal on entry to and exit from retention.
+
+The macro is a transistor netlist on the kit's ``nfet_01v8`` and ``pfet_01v8``, with hand-written
+blocks under a generated top netlist, and its column slice is also drawn in Magic. The sequencer
+is synthesizable SystemVerilog, and a real-number SystemVerilog model serves the simulations of
+the chip.
+
+No figure here comes from silicon. Each one names the run that made it and its netlist, in the
+following terms.
+
+==========  ====================================================================================
+netlist     meaning
+==========  ====================================================================================
+extracted   the drawn column slice, extracted with capacitance, inside the schematic netlists of
+            the other blocks with their estimated wire loads
+schematic   schematic transistors only
+model       the real-number model's equations with the parameters that the model bench fitted
+            at the corner
+==========  ====================================================================================
+
+Most figures come from the clean-clone sign-off of 72785cb (``signoff run signoff/basram.toml``).
+The circuits have not changed since that revision. Figures from later single runs give their
+command.
+
+
+Pins
+----
+
+The macro and the sequencer are separate blocks. The chip drives ``clk``, ``rst_n``, ``sleep``,
+``ce``, ``we``, the address and ``din``, and reads ``dout`` and ``ready``. The four outputs of the
+sequencer go to the macro pins of the same names, and ``ready`` also goes to the chip.
+
+.. list-table:: Macro pins (``basram``)
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - clock, ``ce``, ``we``, the address and ``din`` are registered at its rising edge
+   * - ``ce``
+     - input
+     - access enable, high at the edge for a read or a write, taken only while ``ready`` is high
+   * - ``we``
+     - input
+     - high for a write, low for a read
+   * - ``a0`` to ``a3``
+     - input
+     - word address, ``a0`` is the least significant bit
+   * - ``din0`` to ``din15``
+     - input
+     - write data, registered at every rising edge
+   * - ``dout0`` to ``dout15``
+     - output
+     - read data, held from one read to the next and driven low while ``iso_n`` is low, powered
+       from vdd
+   * - ``ready``
+     - input
+     - from the sequencer, accesses are taken only while it is high
+   * - ``iso_n``
+     - input
+     - from the sequencer, low forces ``dout`` low
+   * - ``periph_on``
+     - input
+     - from the sequencer, high closes the periphery header
+   * - ``array_on``
+     - input
+     - from the sequencer, high closes the array header
+   * - ``vdd``
+     - supply
+     - 1.5 to 1.95 V
+   * - ``vss``
+     - ground
+     -
+
+.. list-table:: Sequencer pins (``basram_seq``)
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - the macro's clock
+   * - ``rst_n``
+     - input
+     - asynchronous reset, low puts every output low (retention), released through a two-flop
+       synchronizer
+   * - ``sleep``
+     - input
+     - retention request, sampled at every rising edge
+   * - ``ready``
+     - output
+     - macro ready for access
+   * - ``iso_n``
+     - output
+     - output isolation, active low
+   * - ``periph_on``
+     - output
+     - periphery switch
+   * - ``array_on``
+     - output
+     - array switch
+
+Every sequencer output is low in reset, which is the retention state, so the chip must lower
+``sleep`` after reset and wait for ``ready`` before the first access.
+
+
+Operating conditions
+--------------------
+
+==========================  =======================================================
+condition                   range
+==========================  =======================================================
+supply, vdd                 1.5 to 1.95 V
+temperature                 0 to 70 C
+clock                       50 MHz (20 ns period)
+==========================  =======================================================
+
+The benches drive every input through 200 ohm with 0.2 ns edges, load every ``dout`` with 20 fF
+and feed the whole-macro benches from 1 ohm and 1 nH. The corners of the sign-off pair each process
+with one supply and one temperature, and rows held at 1.5 V are run at that supply instead.
+
+=======  =========  ===========  ======================
+corner   vdd (V)    temp (C)     resistors, capacitors
+=======  =========  ===========  ======================
+tt       1.8        27           typical
+ss       1.5        0            high
+ff       1.95       70           low
+sf       1.5        0            typical
+fs       1.5        70           typical
+=======  =========  ===========  ======================
+
+In this kit's parameter files sf is fast n with slow p and fs is slow n with fast p.
+
+
+Access cycle
+------------
+
+An access is registered at a rising edge when ``ce`` is high and ``ready`` was high. ``we``
+selects a write, and ``din`` is written into the addressed word within the same cycle. A read
+sets the ``dout`` latch a clock to dout delay after the edge, and ``dout`` then holds until the
+next read, because the sense enable fires on reads only. Writes and idle cycles leave ``dout``
+unchanged. The wordline pulse lasts 2.5 to 3.8 ns at 1.5 V (``wl_pulse_ns`` of the access runs), a
+precharge pulse follows, and weak keepers hold the bitlines for the rest of the cycle, so no
+precharge gate moves near the next edge.
+
+Setup and hold at the pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Setup and hold of ``ce``, ``we``, the address and ``din`` are measured between the half-supply
+crossings of ``clk`` and of the input at the pins. ``make pin-timing SWEEP_JOBS=1`` bisects the
+input change time of the pin timing bench (the access bench's circuit, extracted) at every corner
+at 1.5 V, 90 runs of ``signoff sim signoff/basram.toml pin_timing --corner CORNER --at vdd=1.5
+--at tin=TIN``, and records the last passing run of each search (design notes, Setup and hold at
+the pins).
+
+=======  ========  ==========  =========
+corner   temp (C)  setup (ns)  hold (ns)
+=======  ========  ==========  =========
+tt       27        0.100       0.047
+ss       0         0.147       0.047
+ff       70        0.077       0.063
+sf       0         0.124       0.031
+fs       70        0.077       0.078
+=======  ========  ==========  =========
+
+Each figure is that of a passing run, and the run one step closer to the edge failed, so the
+requirement lies within 23 ps (setup) or 16 ps (hold) below it. The inputs must be stable from
+0.15 ns before to 0.08 ns after the ``clk`` crossing at every corner. The benches of the sign-off
+change every input 0.5 ns after the edge. No setup or hold figure was taken at other supplies.
+
+The ``sleep`` input of the sequencer was timed in its own place-and-route run with ``sleep``
+arriving up to 12 ns after the edge. The slow corner left 4.22 ns of setup slack and 0.71 ns of hold
+slack (``signoff sim signoff/basram.toml flow --corner tt``, extracted layout of the sequencer,
+design notes, Sequencer place and route).
+
+Clock to dout
+~~~~~~~~~~~~~
+
+The time from ``clk`` at half supply to ``dout`` at half supply, from the access bench (the
+extracted slice with the decoder, control, one iobit and the rest of the array as loads, fed
+through the power switch). The mismatch column is the worse of two fixed-seed samples of the same
+bench.
+
+=======  ==========  ========  =============  ===================  ============
+corner   temp (C)    vdd (V)   nominal (ns)   under mismatch (ns)  model (ns)
+=======  ==========  ========  =============  ===================  ============
+tt       27          1.5       3.34           3.37                 3.32
+ss       0           1.5       4.15           4.16                 4.19
+ff       70          1.5       2.70           2.74                 2.73
+sf       0           1.5       3.64           3.68                 3.63
+fs       70          1.5       3.26           3.25                 3.25
+=======  ==========  ========  =============  ===================  ============
+
+The nominal and mismatch columns are from the access runs of the clean-clone sign-off of 72785cb
+at 1.5 V (extracted). The specification's limit is 8 ns. Its row gives 4.15 ns at ss as the worst
+figure, and the mismatch samples give 4.16 ns. The model column is the access law with each
+corner's fitted parameters (model, parameters under Real-number model).
+
+The model bench runs the same circuit once more at the corner's own supply, which none of its fit
+points uses, and compares the model with it.
+
+=======  ========  ===============  ===========  =========
+corner   vdd (V)   extracted (ns)   model (ns)   error
+=======  ========  ===============  ===========  =========
+tt       1.8       2.255            2.260        0.23 %
+ss       1.5       4.148            4.193        1.07 %
+ff       1.95      1.721            1.739        1.07 %
+sf       1.5       3.645            3.631        0.37 %
+fs       1.5       3.262            3.251        0.33 %
+=======  ========  ===============  ===========  =========
+
+Each row is one run of ``signoff sim signoff/basram.toml model --corner CORNER --out
+build/signoff/ds_model_CORNER``. The specification's limit on the error is 15 %.
+
+Access time against supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply sweep of the access bench gives clock to dout from 1.3 to 1.95 V at every corner
+(extracted, nominal devices), each point one run of ``signoff sim signoff/basram.toml access
+--corner CORNER --at vdd=VDD -j 1 --out build/sweeps/access/CORNER-VDD`` from ``make
+sweep-access`` (design notes, Supply sweeps down to 1.3 V). Every read and every stored cell was
+right at every point.
+
+==========  ========  ========  ========  ========  ========
+vdd (V)     tt (ns)   ss (ns)   ff (ns)   sf (ns)   fs (ns)
+==========  ========  ========  ========  ========  ========
+1.30        4.99      6.78      3.80      6.27      4.60
+1.35        4.43      5.84      3.47      5.32      4.14
+1.40        3.97      5.14      3.18      4.63      3.82
+1.50        3.34      4.15      2.70      3.64      3.26
+1.60        2.85      3.46      2.41      3.03      2.83
+1.70        2.48      3.02      2.16      2.65      2.52
+1.80        2.25      2.63      1.97      2.34      2.29
+1.90        2.05      2.36      1.81      2.10      2.12
+1.95        1.96      2.26      1.72      2.01      2.02
+==========  ========  ========  ========  ========  ========
+
+.. image:: access_model.png
+   :alt: clock to dout against supply, model curves with the extracted runs
+
+The curves are the model's access law with each corner's parameters from the model bench runs
+above (model). The dots are the bench's extracted runs at 1.4, 1.65 and 1.9 V that the law was
+fitted to, the crosses the access runs of the sign-off at 1.5 V and the squares the supply sweep
+(all extracted). The shaded band is the operating range. From 1.4 to 1.95 V the model is within
+1.8 % of every sweep point. Below 1.4 V it extrapolates the fit and stays within 4.3 %, the
+largest difference being at sf and 1.3 V, where the fitted threshold of 1.06 V makes the curve
+steepest.
+
+The three plots of this sheet are drawn by ``python3 scripts/datasheet_plots.py --model-runs
+'build/signoff/ds_model_{corner}' --access-sweep build/sweeps/access/table.rst``. Its other inputs
+default to the wake trace, the values table and the hold logs that a sign-off run leaves in
+``build/signoff/basram/spec``, and were taken from the clean-clone run of 72785cb.
+
+
+Supply current and energy
+-------------------------
+
+The pattern bench writes a checkerboard and its inverse into all 256 cells of the whole macro and
+reads them back, one access every clock (extracted). It integrates the supply current over each 20
+ns cycle, which includes leakage and the clock buffers, and averages it over the 33 reads and the 32
+writes of the run. Energy is that charge times the supply, and the average current at 50 MHz with an
+access in every cycle is the charge over 20 ns.
+
+=======  ========  =========  ==========  ==========  ===========  ===========  ==========
+corner   vdd (V)   read (pJ)  write (pJ)  read (mA)   write (mA)   peak (mA)    errors
+=======  ========  =========  ==========  ==========  ===========  ===========  ==========
+tt       1.5       7.39       7.39        0.246       0.246        3.70         0
+tt       1.95      13.26      13.31       0.340       0.341        7.57         0
+ss       1.5       7.29       7.34        0.243       0.245        3.17         0
+ss       1.95      13.06      13.18       0.335       0.338        6.47         0
+ff       1.5       7.71       7.62        0.257       0.254        4.37         0
+ff       1.95      13.90      13.83       0.356       0.355        8.99         0
+sf       1.5       6.94       6.91        0.231       0.230        3.31         0
+sf       1.95      12.52      12.51       0.321       0.321        6.95         0
+fs       1.5       8.02       8.18        0.267       0.273        3.82         0
+fs       1.95      14.22      14.48       0.365       0.371        8.01         0
+=======  ========  =========  ==========  ==========  ===========  ===========  ==========
+
+The figures are from ``charge_read_pc``, ``charge_write_pc`` and ``peak_ma`` of the pattern runs
+of the clean-clone sign-off of 72785cb, one run for each row (extracted, the corner's temperature
+and the row's supply). The peak is the highest supply current of the run through the bench's
+1 ohm and 1 nH. The same bench read every word right at every corner at 1.4 V in the same
+sign-off, and at 1.3 V in the supply sweep (``make sweep-pattern``, extracted).
+
+The sequencer and its clock tree are not included.
+
+
+Retention
+---------
+
+Entry and wake
+~~~~~~~~~~~~~~
+
+The sequencer moves one step at each rising edge. Edge 0 is the edge that samples ``sleep`` high
+for entry, or low for wake.
+
+======  ====================================================  =========================================
+edge    entry (``sleep`` sampled 1)                           wake (``sleep`` sampled 0)
+======  ====================================================  =========================================
+0       ``ready`` 0, the access registered at this edge       ``array_on`` 1, ``periph_on`` 1
+        completes
+1       ``iso_n`` 0                                           count
+2       ``periph_on`` 0                                       ``iso_n`` 1, ``ready`` 1
+3       ``array_on`` 0, retention                             first access registered
+4                                                             first read captured by the chip
+======  ====================================================  =========================================
+
+A wake that starts part way through an entry still passes a count step before ``ready`` rises.
+After a wake the ``dout`` latch holds no defined value until the first read lands.
+
+The wake bench starts the whole macro in retention with the sequencer co-simulated, wakes it and
+reads all 16 words. The entry bench writes a word at the edge that samples ``sleep`` high, holds
+retention for two clocks, wakes the macro again and reads the word back. The table gives the wake
+runs of the clean-clone sign-off of 72785cb (extracted), each corner at its own supply and
+temperature.
+
+=======  ======  ======  ==================  =================  ==================
+corner   clocks  errors  headers open (mA)   first two clocks   vddp settled (ns)
+                                             (mA)
+=======  ======  ======  ==================  =================  ==================
+tt       4       0       2.35                2.35               6.8
+ss       4       0       1.41                1.41               12.9
+ff       4       0       2.76                3.00               6.3
+sf       4       0       1.28                1.37               10.7
+fs       4       0       1.56                1.56               10.7
+=======  ======  ======  ==================  =================  ==================
+
+``clocks`` counts the rising edges from the wake edge to the edge that captures the first correct
+word, against the specification's 6, and ``errors`` counts the bits read wrong over all 16 words.
+The current columns are the wake bench's ``peak_ma`` (the first half clock after the wake edge,
+while the headers open) and ``wake_peak_ma`` (the first two clocks), against a design budget of
+5 mA. ``vddp settled`` is the time from ``periph_on`` rising to vddp within 2 % of vdd, against a
+design budget of 30 ns. The entry run at ss read the word written at the entry edge with no error
+and captured it at the fourth edge.
+
+.. image:: wake.png
+   :alt: vdda, vddp, periph_on, dout0 and supply current through a wake at tt
+
+The plot is drawn from the ``wake.dat`` of the wake run at tt (1.8 V, 27 C, extracted) of the same
+sign-off. vdda rises from the clamp's 1.29 V to within 2 % of vdd 2.4 ns after the wake edge.
+vddp rises to about 1.2 V through the trickle leg of its header within 3 ns, and the main leg then
+brings it to vdd. The largest current spike, 7.0 mA at 127 ns (read from the trace), comes with
+the first read after wake, as all 16 ``dout`` pins rise together. It lies between the pattern
+runs' peaks at tt, 1.5 V (3.70 mA) and 1.95 V (7.57 mA).
+
+Standby current
+~~~~~~~~~~~~~~~
+
+Supply current of the whole macro in retention, sequencer excluded, with the clock running at
+50 MHz, ``sleep`` and ``rst_n`` high and every other input low, averaged over 18 clocks
+(extracted). Each row is one run of ``signoff sim signoff/basram.toml standby --corner CORNER --out
+build/signoff/ds_standby_CORNER``, and the tt rows at 0 and 70 C add ``--at temp=0`` or
+``--at temp=70``.
+
+=======  ========  ========  ==============  ==========  ==========
+corner   vdd (V)   temp (C)  standby (nA)    vdda (V)    vddp (V)
+=======  ========  ========  ==============  ==========  ==========
+tt       1.8       27        7.83            1.292       0.040
+tt       1.8       0         2.04            1.258       0.057
+tt       1.8       70        78.1            1.336       0.046
+ss       1.5       0         0.68            0.945       0.023
+ff       1.95      70        830             1.507       0.121
+sf       1.5       0         0.71            1.028       0.030
+fs       1.5       70        159             1.040       0.057
+=======  ========  ========  ==============  ==========  ==========
+
+The specification holds standby at typical, 1.8 V and 27 C, where its limit is 200 nA and the
+macro draws 7.83 nA (the same figure as the standby run of the clean-clone sign-off). At ff, 70 C,
+1.95 V the macro draws 830 nA, which is above that limit. The row is not held there, and the
+run's own check reports it as missed. Leakage rises about tenfold from 27 to 70 C at tt.
+
+Retention rail
+~~~~~~~~~~~~~~
+
+In retention the clamp holds vdda at vdd less its gate-source voltage at the array's leakage.
+The hold bench holds the power switch in retention with the 256 cells of the array on vdda
+(schematic, with mismatch). Its rail agrees with the standby runs above (whole macro, nominal
+devices) within 2 mV, except at ff, where the standby run reads 1.507 V, 23 to 25 mV above it, as
+the wake bench does. The design notes attribute that difference to the larger average leakage of
+mismatched cells and to the macro's bitlines and periphery in retention (Power switch, sequencer
+and retention, Results).
+
+=======  ========  =====================  ===================  ======================
+corner   vdd (V)   vdda, hold (V)         clamp drop (V)       hold SNM, mean less
+                                                               4 sigma (mV)
+=======  ========  =====================  ===================  ======================
+tt       1.8       1.290 to 1.292         0.508 to 0.510       417.4 to 419.7
+ss       1.5       0.944 to 0.946         0.554 to 0.556       302.0 to 304.1
+ff       1.95      1.482 to 1.484         0.466 to 0.468       468.7 to 473.5
+sf       1.5       1.026 to 1.027         0.473 to 0.474       239.8 to 242.6
+fs       1.5       1.039                  0.461                408.0 to 411.5
+=======  ========  =====================  ===================  ======================
+
+Two fixed-seed mismatch samples of the hold bench at each corner, clean-clone sign-off of 72785cb
+(schematic). The specification's limit on hold SNM is 60 mV at ff.
+
+Data-loss supply
+~~~~~~~~~~~~~~~~
+
+The stored words are lost when vdd falls so far in retention that vdda drops below the loss rail.
+Two loss rails are given. The model's loss rail is the array rail at which the hold SNM of the
+nominal cell falls to 60 mV, the specification's hold SNM limit. The hold bench's loss rail is the
+highest rail at which hold SNM, mean less 4 sigma over 256 cells under mismatch, reaches zero.
+
+=======  ===============  ================  ================  =========================
+corner   model loss       data-loss         hold bench loss   supply at the hold
+         rail (V)         supply (V)        rail (V)          bench's rail (V)
+=======  ===============  ================  ================  =========================
+tt       0.352            0.707             0.329             0.679
+ss       0.444            0.906             0.420             0.878
+ff       0.300            0.564             0.311             0.581
+sf       0.498            0.882             0.457             0.833
+fs       0.226            0.488             0.189             0.430
+=======  ===============  ================  ================  =========================
+
+The first two columns are from the model bench runs named under Clock to dout (model). The loss rail
+is the parameter ``LOSS_VDDA_V``, taken from schematic butterflies of one nominal cell. The
+data-loss supply is the highest supply at which the model, with vdd lowered in retention, flags the
+words lost. The hold bench column is the higher of its two samples in the clean-clone sign-off of
+72785cb (schematic). The last column is the supply at which the model's retention rail reaches the
+hold bench's loss rail, as ``scripts/datasheet_plots.py`` prints it (model). The clamp law is fitted
+from 0.6 to 1.95 V, so the supplies at ff and fs, below 0.6 V, extrapolate it. vdd must stay above
+the highest of these supplies, 0.91 V at ss, throughout retention.
+
+.. image:: retention_model.png
+   :alt: retention rail against supply from the model, with each corner's loss rail
+
+The curves are the model's retention rail at each corner and the dotted lines its loss rails
+(model, the same runs). Each dot marks the data-loss supply.
+
+
+Margins
+-------
+
+Bitcell margins under mismatch at 1.5 V, mean less 4 sigma over 256 cells, the worse of two
+fixed-seed samples, from the rsnm and wm runs of the clean-clone sign-off of 72785cb (schematic).
+The read-disturb runs hold each read for 6 ns with the bitlines 115 to 127 mV above the rail.
+That is longer than the macro's wordline pulse (3.79 ns at most) and higher than any bitline that
+the pattern runs print (18.8 mV at most).
+
+=======  ========  =============  ===================  ===========
+corner   temp (C)  read SNM (mV)  write margin (mV)    read flips
+=======  ========  =============  ===================  ===========
+tt       27        177.3          386.7                0
+ss       0         209.8          311.8                0
+ff       70        133.0          456.3                0
+sf       0         124.7          507.1                0
+fs       70        223.2          270.2                0
+=======  ========  =============  ===================  ===========
+
+The specification's limits are 45 mV of read SNM and 150 mV of write margin. The sense amplifier
+saw a bitline split of at least 101 times its offset sigma and the sense latch a split of at least
+358 mV, both under mismatch at every corner at 1.5 V (sense and access runs of the clean-clone
+sign-off, extracted).
+
+The supply sweep of the wm bench (``make sweep-wm``, two samples, schematic, design notes, Supply
+sweeps down to 1.3 V) gives the write margin against supply. It falls by about 65 mV for every
+0.1 V at every corner.
+
+==========  =====  =====  =====  =====  =====
+vdd (V)     tt     ss     ff     sf     fs
+==========  =====  =====  =====  =====  =====
+1.30        256.7  184.8  322.2  381.5  141.0
+1.35        288.7  216.0  355.3  413.2  173.1
+1.40        321.1  247.6  388.8  444.5  205.3
+1.50        386.7  311.8  456.3  507.1  270.2
+1.95        688.6  610.3  758.8  797.5  565.8
+==========  =====  =====  =====  =====  =====
+
+Write margin in mV, mean less 4 sigma, the worse of the two samples. At fs and 1.3 V it falls below
+the 150 mV that the specification holds from 1.5 V.
+
+.. image:: vmin.png
+   :alt: worst-corner read SNM and write margin against supply
+
+The plot gives the worst corner's read SNM and write margin against supply for each candidate
+cell of the bitcell's Monte Carlo sweep (schematic, ``make vmin``, document Bitcell Vmin sweep).
+The macro uses the cell of ratio 1.5 (cr1.5), whose Vmin against the specification's limits is
+1.35 V and against the tighter design budgets 1.45 V.
+
+
+Layout
+------
+
+.. image:: colslice_layout.png
+   :alt: the drawn column slice, turned a quarter
+
+The column slice is drawn in Magic from the kit's device generators, and 16 slices abut side by
+side into the array cell ``basram_slicearray``. The row decoder, the control block, the data bits
+and the power switch are schematic netlists with estimated wire loads and are not drawn, so the
+area of the whole macro is not yet known.
+
+=====================  ================  ===========
+cell                   size (um)         area (um2)
+=====================  ================  ===========
+``basram_bitcell``     3.71 x 4.00       14.84
+``basram_colslice``    7.42 x 65.53      486.23
+``basram_slicearray``  118.72 x 65.53    7779.7
+=====================  ================  ===========
+
+The slice area is from the colslice sign-off of the clean-clone run of 72785cb
+(``signoff run signoff/basram_colslice.toml``), which also passed DRC in the kit's KLayout deck and
+Magic's full rules, LVS against the slice's schematic with 142 devices, and the slice's own read
+row. The array cell was added to the same configuration after that revision. Its run
+(``signoff run signoff/basram_colslice.toml -v``) gave SIGNOFF PASS with no DRC violation at the
+15 joints between slices and 2272 devices matched in LVS (design notes, Slice array layout).
+
+
+Real-number model
+-----------------
+
+``basram_model`` (in ``rtl/basram_model.sv``) contains the real sequencer, the 16 words and three
+equations in the supply, which is a real input. It is for simulation only.
+
+=====================  ========================================================
+behaviour              equation or rule
+=====================  ========================================================
+read access            :math:`t = K \, V_{DD} / (V_{DD} - V_T)^{\alpha}`
+retention rail         :math:`V_{DDA} = V_{DD} - (D + S \ln V_{DD})` while ``array_on`` is low
+data loss              every word unknown and ``data_lost`` high once vdda falls below the
+                       loss rail in retention, cleared word by word as each is written
+wake latency           the sequencer's own steps, four clocks
+=====================  ========================================================
+
+The model has no default parameters and stops at time zero unless all six are given. Each set
+belongs to one corner and its temperature.
+
+=======  ===============  ============  ============  =============  ==================  =============
+corner   ACCESS_SCALE_NS  ACCESS_VT_V   ACCESS_ALPHA  CLAMP_DROP_V   CLAMP_LOG_SLOPE_V   LOSS_VDDA_V
+=======  ===============  ============  ============  =============  ==================  =============
+tt       1.21877          0.8190        1.55332       0.412444       0.161627            0.351959
+ss       1.58497          0.7605        1.87987       0.481511       0.179801            0.443642
+ff       1.10598          0.7905        1.45543       0.351563       0.150394            0.299695
+sf       0.898251         1.0580        1.21413       0.405634       0.162359            0.498210
+fs       1.22595          0.8315        1.41510       0.388193       0.174602            0.225852
+=======  ===============  ============  ============  =============  ==================  =============
+
+The parameters are from the model bench runs named under Clock to dout, and each run writes them
+to ``spec/model/CORNER/parameters.txt`` in its folder. The access law is fitted to the extracted
+access circuit at 1.4, 1.65 and 1.9 V, the clamp drop by least squares to the power switch in
+retention with the whole array at 0.6, 1.0, 1.5 and 1.95 V, and the loss rail to butterflies of
+the nominal cell. They are fitted again at one corner, for example after a circuit change, with::
+
+    signoff sim signoff/basram.toml model --corner CORNER --out build/signoff/model-CORNER
+
+or ``make model CORNER=CORNER``. A run takes about 2.5 minutes on one thread. The model is
+instantiated as follows and compiled with the sequencer's RTL
+(``iverilog -g2012 rtl/basram_seq.sv rtl/basram_model.sv`` and the chip's bench). The
+parameters shown are those of tt.
+
+.. code-block:: systemverilog
+
+   basram_model #(
+       .ACCESS_SCALE_NS(1.21877),
+       .ACCESS_VT_V(0.8190),
+       .ACCESS_ALPHA(1.55332),
+       .CLAMP_DROP_V(0.412444),
+       .CLAMP_LOG_SLOPE_V(0.161627),
+       .LOSS_VDDA_V(0.351959)
+   ) sram (
+       .vdd(vdd), .clk(clk), .rst_n(rst_n), .sleep(sleep),
+       .ce(ce), .we(we), .addr(addr), .din(din),
+       .dout(dout), .ready(ready),
+       .access_ns(access_ns), .vdda(vdda), .data_lost(data_lost)
+   );
+
+``vdd``, ``access_ns`` and ``vdda`` are ``real``, ``addr`` is 4 bits and ``din`` and ``dout`` 16.
+The model gives ``dout`` a clock to dout delay of ``access_ns`` after the edge, ``dout`` low while
+the outputs are isolated, and ``dout`` unknown after the periphery was off until the first read.
+A read in flight when the periphery turns off never lands. The model has no bit-level timing, no
+setup or hold check, no read disturb, no write failure and no supply current. Its access law is
+fitted between 1.4 and 1.9 V and extrapolates outside that range.
+
+
+Open items
+----------
+
+The clean-clone sign-off of 72785cb ended SIGNOFF OPEN. Every row that it measured was met. The rows
+of the model and of the sequencer's bench, reset test and flow were not measured in it, because
+those parts were built after that revision. The model bench runs above met the model's row at every
+corner, and the single runs of the sequencer's bench and flow met their rows (design notes,
+Sequencer testbench and reset test, and Sequencer place and route). The following items bear on the
+use of the macro.
+
+* Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
+* At ff, 70 C, 1.95 V with resistors and capacitors high, the write path's bitline at the flip
+  reads 51.2 mV against the design's own 50 mV budget. Every cell is written there.
+* The crossings of the supply and temperature ranges (the corners' processes at the other ends of
+  supply, temperature and the passives) held every limit on the final circuit except the write
+  path's bitline above (design notes, Crossings of the operating ranges).
+* Standby at ff, 70 C, 1.95 V is 830 nA, above the 200 nA that the specification holds at typical
+  conditions only (Standby current above).
+* The data-loss supplies come from the model's clamp law, and at ff and fs they extrapolate it below
+  its fit range. No transistor run of the whole macro at those supplies was made for this sheet.
+* Below the operating range the write margin at fs misses the specification's 150 mV at 1.3 V
+  (141.0 mV).
