@@ -464,9 +464,9 @@ fs       70        223.2          270.2                0
 =======  ========  =============  ===================  ===========
 
 The specification's limits are 45 mV of read SNM and 150 mV of write margin. The sense amplifier
-saw a bitline split of at least 101 times its offset sigma and the sense latch a split of at least
-358 mV, both under mismatch at every corner at 1.5 V (sense and access runs of the clean-clone
-sign-off, extracted).
+saw a bitline split of at least 100.5 times its offset sigma and the sense latch a split of at
+least 358 mV, both under mismatch at every corner at 1.5 V (sense and access runs of the
+clean-clone sign-off of 185dc17, extracted).
 
 The supply sweep of the wm bench (``make sweep-wm``, two samples, schematic, design notes, Supply
 sweeps down to 1.3 V) gives the write margin against supply. It falls by about 65 mV for every
@@ -590,12 +590,12 @@ fitted between 1.4 and 1.9 V and extrapolates outside that range.
 Open items
 ----------
 
-The clean-clone sign-off of 72785cb ended SIGNOFF OPEN. Every row that it measured was met. The rows
-of the model and of the sequencer's bench, reset test and flow were not measured in it, because
-those parts were built after that revision. The model bench runs above met the model's row at every
-corner, and the single runs of the sequencer's bench and flow met their rows (design notes,
-Sequencer testbench and reset test, and Sequencer place and route). The following items bear on the
-use of the macro.
+The clean-clone sign-off of 72785cb ended SIGNOFF OPEN, because the model, the sequencer's bench,
+reset test and flow were built after that revision. The clean-clone sign-off of 185dc17, on the
+same circuits, ended SIGNOFF PASS for both configurations. It met every row, among them the
+model's at every corner (0.23 to 1.07 %), the sequencer's bench and reset test (0 failures and
+0 unknown outputs) and the flow's (0 violations, worst slack 0.155 ns of hold at the fast corner),
+and it caught every planted fault. The following items bear on the use of the macro.
 
 * Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
 * At ff, 70 C, 1.95 V with resistors and capacitors high, the write path's bitline at the flip

@@ -69,7 +69,8 @@ part (0.457 V at sf, the highest, in the clean-clone sign-off of 72785cb).
 Results
 -------
 
-Runs ``signoff sim signoff/basram.toml model --corner C``, model against the extracted slice at the
+Model bench of the clean-clone sign-off of 185dc17 (the same figures as single runs of
+``signoff sim signoff/basram.toml model --corner C``), model against the extracted slice at the
 corner's supply:
 
 .. list-table::
@@ -107,6 +108,22 @@ corner's supply:
      - 0.452 V
      - 0.299 V
      - 0.564 V
+   * - sf
+     - 1.5 V
+     - 3.631 ns
+     - 3.645 ns
+     - 0.37 %
+     - 0.471 V
+     - 0.498 V
+     - 0.882 V
+   * - fs
+     - 1.5 V
+     - 3.251 ns
+     - 3.262 ns
+     - 0.33 %
+     - 0.459 V
+     - 0.226 V
+     - 0.488 V
 
 The clamp drop was fitted with a line in the supply first. Over 0.6 to 1.95 V the drop runs from
 0.33 to 0.52 V at tt and is not linear, but it is close to logarithmic (0.18 mV worst residual at
@@ -128,6 +145,7 @@ Limits
 ------
 
 The access law is fitted between 1.4 and 1.9 V. Below 1.4 V it extrapolates, and the datasheet's
-curve down to 1.3 V says so. The model has no bit-level timing, no read disturb, no write
+curve down to 1.3 V says so. The clamp law is fitted from 0.6 to 1.95 V, so the data-loss
+supplies at ff and fs, below 0.6 V, extrapolate it. The model has no bit-level timing, no read disturb, no write
 failure and no supply current. It gives dout as unknown after the periphery was off until the
 first read, and a read that is in flight when the periphery turns off never lands.

@@ -32,7 +32,14 @@ capacitance, and pswitch, ctrl, rowdec and iobit are schematic. Figure: bits rea
 with at most four at once, and were tabled with
 ``python3 scripts/sweep_record.py pattern --vdd 1.3 1.35 --figure errors --record``.
 
-PATTERN_TABLE
+==========  ==  ==  ==  ==  ==
+supply (V)  tt  ss  ff  sf  fs
+==========  ==  ==  ==  ==  ==
+1.30        0   0   0   0   0
+1.35        0   0   0   0   0
+==========  ==  ==  ==  ==  ==
+
+No bit is read wrong at 1.3 or 1.35 V at any corner.
 
 Read path, access
 -----------------

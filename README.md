@@ -36,8 +36,10 @@ and one write driver.
 
 ## Results
 
-Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of this
-revision (table in `build/signoff/basram/spec/table.md`), six simulations at once on 8 cores.
+Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 185dc17,
+whose circuits, benches and configurations are those of this revision (table in
+`build/signoff/basram/spec/table.md`), six simulations at once on 8 cores. Both configurations
+ended SIGNOFF PASS, and the four planted faults were caught.
 "Extracted" means the drawn column slice, extracted with capacitance, inside the schematic
 netlists of the other blocks with their estimated wire loads. "Schematic" means schematic
 transistors only. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run,
@@ -56,13 +58,19 @@ worst of two runs.
 | standby current | 200 nA | 7.83 nA | tt, 1.8 V, 27 C | extracted | standby |
 | pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | extracted | pattern |
 | hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | schematic | hold |
+| model_access, real-number model against the extracted slice on read access | 15% | 1.07% (0.23% to 1.07%) | ss, 1.5 V, each corner at its own supply | model against extracted | model |
+| logic_bench, failures of the sequencer's bench around the model | 0 | 0 of 3,586 checks | no corner | RTL and model in Icarus | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL and model in Icarus | logic |
+| flow_routing, detailed-route violations of the sequencer | 0 | 0, and 0 in the kit's DRC deck | slow and fast | routed layout | flow |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.216 ns, 0.707 ns | ss_n40C_1v44, 5% derate | routed layout | flow |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 4.861 ns, 0.155 ns | ff_n40C_1v95, 5% derate | routed layout | flow |
 
 Own rows of the design, held in the same run:
 
 | row | bound | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
 | march, errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | extracted | march |
-| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 101.5 (offset sigma 8.9 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
+| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 100.5 (offset sigma 9.0 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
 | write_path_failures | 0 | 0 | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
 | write_path_bitline, bitline at the flip | 50 mV | 31.6 mV | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
 | register_margin, last register output to wl_en | at least 0.1 ns | 0.289 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
@@ -230,26 +238,32 @@ includes the slowing from the runs beside it.
 
 | bench | runs | run-minutes |
 |---|---|---|
-| pattern | 15 | 280.2 |
-| wake | 5 | 70.1 |
-| hold | 10 | 37.5 |
-| wpath | 2 | 34.4 |
-| sense | 10 | 23.1 |
-| march | 1 | 21.1 |
+| pattern | 15 | 278.6 |
+| wake | 5 | 66.5 |
+| hold | 10 | 37.6 |
+| wpath | 2 | 29.4 |
+| sense | 10 | 19.3 |
+| march | 1 | 18.4 |
 | rsnm | 10 | 15.2 |
-| access | 15 | 8.0 |
-| entry | 1 | 7.1 |
-| wm | 10 | 2.9 |
-| standby | 1 | 2.3 |
-| all | 80 | 501.8 |
+| model (command, five corners) | 5 | 11.9 |
+| access | 15 | 7.4 |
+| entry | 1 | 6.5 |
+| wm | 10 | 2.5 |
+| standby | 1 | 2.5 |
+| flow (command) | 1 | 1.4 |
+| logic (command) | 1 | under 0.1 |
+| all | 87 | 497.2 |
+
+The command benches are timed from their header file to their log, since
+`scripts/run_minutes.py` reads only the decks' runs.
 
 | run | figure |
 |---|---|
-| spec check of `signoff/basram.toml`, six simulations at once, nothing else on the machine | 95 min (5,680 s) |
-| run-minutes of the spec check, summed | 502 |
-| planted fault of `signoff/basram.toml` (write margin rerun at five corners, two samples) | 73 s of wall time |
-| `signoff/basram_colslice.toml`, DRC, LVS, extraction, its row and its fault | under 1 minute |
-| `.ci/run`, whole, wall time and CPU time of every process it started | 5,780 s, 510 CPU minutes |
+| spec check of `signoff/basram.toml`, six simulations at once, nothing else on the machine | 91 min (5,443 s) |
+| run-minutes of the spec check, summed | 497 |
+| planted faults of `signoff/basram.toml` (pull-up length on write_margin at five corners, clamp gate on hold_snm at ff, wake count on logic_bench) | 576 s of wall time |
+| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute |
+| `.ci/run`, whole, wall time and CPU time of every process it started | 6,056 s, 521 CPU minutes |
 
 The drawn slice made every run that holds it slower than in the first cut (a pattern run took
 11 to 14 minutes with six at once then, and 17 to 20 minutes now), because the extracted slices
@@ -260,10 +274,10 @@ arrangement. A looser step control (trtol=15 and TMAX 1 ns) cut a pattern run by
 final circuit it read one word wrong at tt, 1.5 V through an integration artifact that the default
 step control does not show, and it saved only 2% of a wake run, so it is not used (design notes,
 Whole-macro simulation time). The 15 pattern runs that the specification's rows name (five corners
-at 1.4, 1.5 and 1.95 V) cost 280 run-minutes with six at once. A run alone took 14 of the 25
+at 1.4, 1.5 and 1.95 V) cost 279 run-minutes with six at once. A run alone took 14 of the 25
 minutes that it took with six at once in the first cut (design notes, Whole-macro simulation time),
 so the pattern runs alone still come to about 155 CPU minutes, and with the five wake runs one
-whole sign-off stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (502
+whole sign-off stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (497
 run-minutes in the spec check), which is on the open list.
 
 ## Open items
