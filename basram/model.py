@@ -69,34 +69,11 @@ def flat_slice_nodes(text):
 
 
 def access_deck(supply):
-    """The access bench's circuit, read from its deck, with a control part that prints clock to dout."""
+    """The access bench's deck as it stands, circuit and measures, at another supply."""
     lines = (ROOT / "benches" / "access.sp").read_text().splitlines()[1:]
-    circuit = []
-    for line in lines:
-        if line.lower().startswith(".control"):
-            break
-        if line.lower().startswith(".include"):
-            continue
-        circuit.append(line)
-    control = """
-.control
-save clk supply dout
-run
-meas tran vsup find v(supply) at=1n
-let half = vsup/2
-meas tran tcq0 trig v(clk) val=$&half td=81n rise=1 targ v(dout) val=$&half td=81n fall=1
-meas tran tcq1 trig v(clk) val=$&half td=101n rise=1 targ v(dout) val=$&half td=101n rise=1
-meas tran dout3 find v(dout) at=80n
-meas tran dout4 find v(dout) at=100n
-meas tran dout5 find v(dout) at=119n
-let tcq_ns = 1e9*max(tcq0, tcq1)
-let read_errors = (dout3 lt 0.9*vsup) + (dout4 gt 0.1*vsup) + (dout5 lt 0.9*vsup)
-print tcq_ns read_errors
-.endc
-.end
-"""
-    body = "\n".join([f".include {ROOT / 'benches' / 'access_loads.spice'}", *circuit])
-    return preamble("model access", supply) + flat_slice_nodes(body) + control
+    body = [line for line in lines if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
+    body = "\n".join([f".include {ROOT / 'benches' / 'access_loads.spice'}", *body, ".end", ""])
+    return preamble("model access", supply) + flat_slice_nodes(body)
 
 
 def access_time(supply, folder):

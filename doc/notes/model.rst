@@ -53,7 +53,9 @@ so a simulation can't run on numbers that belong to no corner.
 Model bench
 -----------
 
-The ``model`` bench (``basram/model.py``) runs at each corner of the sign-off. It simulates the
+The ``model`` bench (``basram/model.py``) runs at each corner of the sign-off. Its access runs
+are the access bench's own deck, circuit and measures, read from ``benches/access.sp`` with only
+the supply changed, so the extracted time is the access row's ``tcq_ns``. It simulates the
 blocks above through the corner's header and the bench's netlist, in which the column slice is
 the drawn and extracted one, fits the parameters, and runs the model in Icarus
 (``benches/model_figures.sv``) at the corner's own supply. Its Icarus top reads the access time

@@ -45,6 +45,8 @@ measures, so the deck's own ``errors`` line in each run log is still a count of 
 
 Note that a whole sign-off on this copy would therefore fail the pattern rows as not measured.
 The checkerboard's data do not show the bug, but its wordline timing measures do.
+Because signoff accepts neither run, the checkerboard's pass rests on the deck's own count, and
+the case is on the open list (``fault_a3_checkerboard``).
 
 Wake count one step long
 ------------------------

@@ -285,7 +285,8 @@ run-minutes in the spec check), which is on the open list.
 `signoff/pending` lists what is not met, with its best figure and the attempts made: the CI time,
 which stays above the 200 CPU minutes that fit CI's limit on a 2-core machine, and the write
 path's bitline at one crossing (51.2 mV at ff, 70 C, 1.95 V with res and cap high, against the
-own 50 mV budget, with every cell written). Design notes, one for each failure met along the way,
+own 50 mV budget, with every cell written), and the decoder copy with a3 tied low, whose
+checkerboard passes only by the deck's own count because signoff voids the run. Design notes, one for each failure met along the way,
 are in `doc/notes/`, the review of the plan and of the first cut, with the run that covers each
 finding, is in `doc/design_review.rst`, and the reference manual of the macro is
 `doc/datasheet.rst`.
