@@ -5,15 +5,24 @@ module logic_bench;
   localparam real PERIOD_NS = 20.0;
   localparam real SUPPLY_V = 1.8;
 
-  // the model's values are bench stimuli, not figures of the macro. They give an access of about
+  // the model's values are bench stimuli that belong to no corner. They give an access of about
   // 2.4 ns at 1.8 V and lose the data below about 0.73 V in retention. The sequencer's checks
   // hold for any access shorter than a clock.
-  localparam real ACCESS_SCALE_NS = 2.0;
-  localparam real ACCESS_VT_V = 0.45;
-  localparam real ACCESS_ALPHA = 1.3;
+  localparam real STAGE_VT_V = 0.45;
+  localparam real STAGE_ALPHA = 1.3;
+  localparam real CLK_WLEN_SCALE_NS = 0.5;
+  localparam real WLEN_SAE_SCALE_NS = 1.0;
+  localparam real SAE_OUT1_SCALE_NS = 0.25;
+  localparam real SAE_OUT0_SCALE_NS = 0.25;
+  localparam real OUT_DOUT1_SCALE_NS = 0.25;
+  localparam real OUT_DOUT0_SCALE_NS = 0.25;
   localparam real CLAMP_DROP_V = 0.45;
   localparam real CLAMP_LOG_SLOPE_V = 0.05;
   localparam real LOSS_VDDA_V = 0.3;
+  localparam real VDDP_SETTLE_NS = 10.0;
+
+  // a second model whose rail settles only after the two clocks from periph_on to ready
+  localparam real SLOW_RAIL_SETTLE_NS = 50.0;
 
   // supply steps of the loss sweeps, small against the margins around the loss level
   localparam real SUPPLY_STEP_V = 0.005;
@@ -33,16 +42,68 @@ module logic_bench;
   logic clk = 0, rst_n, sleep = 1, ce = 0, we = 0;
   logic [3:0] addr = '0;
   logic [15:0] din = '0, dout;
-  logic ready, data_lost;
+  logic ready, data_lost, vddp_late;
+  logic [15:0] slow_dout;
+  logic slow_ready, slow_data_lost, slow_late;
+  real slow_access_ns, slow_vdda;
 
   basram_model #(
-      .ACCESS_SCALE_NS(ACCESS_SCALE_NS),
-      .ACCESS_VT_V(ACCESS_VT_V),
-      .ACCESS_ALPHA(ACCESS_ALPHA),
+      .CLK_WLEN_SCALE_NS(CLK_WLEN_SCALE_NS),
+      .CLK_WLEN_VT_V(STAGE_VT_V),
+      .CLK_WLEN_ALPHA(STAGE_ALPHA),
+      .WLEN_SAE_SCALE_NS(WLEN_SAE_SCALE_NS),
+      .WLEN_SAE_VT_V(STAGE_VT_V),
+      .WLEN_SAE_ALPHA(STAGE_ALPHA),
+      .SAE_OUT1_SCALE_NS(SAE_OUT1_SCALE_NS),
+      .SAE_OUT1_VT_V(STAGE_VT_V),
+      .SAE_OUT1_ALPHA(STAGE_ALPHA),
+      .SAE_OUT0_SCALE_NS(SAE_OUT0_SCALE_NS),
+      .SAE_OUT0_VT_V(STAGE_VT_V),
+      .SAE_OUT0_ALPHA(STAGE_ALPHA),
+      .OUT_DOUT1_SCALE_NS(OUT_DOUT1_SCALE_NS),
+      .OUT_DOUT1_VT_V(STAGE_VT_V),
+      .OUT_DOUT1_ALPHA(STAGE_ALPHA),
+      .OUT_DOUT0_SCALE_NS(OUT_DOUT0_SCALE_NS),
+      .OUT_DOUT0_VT_V(STAGE_VT_V),
+      .OUT_DOUT0_ALPHA(STAGE_ALPHA),
       .CLAMP_DROP_V(CLAMP_DROP_V),
       .CLAMP_LOG_SLOPE_V(CLAMP_LOG_SLOPE_V),
-      .LOSS_VDDA_V(LOSS_VDDA_V)
+      .LOSS_VDDA_V(LOSS_VDDA_V),
+      .VDDP_SETTLE_NS(VDDP_SETTLE_NS)
   ) macro (.*);
+
+  basram_model #(
+      .CLK_WLEN_SCALE_NS(CLK_WLEN_SCALE_NS),
+      .CLK_WLEN_VT_V(STAGE_VT_V),
+      .CLK_WLEN_ALPHA(STAGE_ALPHA),
+      .WLEN_SAE_SCALE_NS(WLEN_SAE_SCALE_NS),
+      .WLEN_SAE_VT_V(STAGE_VT_V),
+      .WLEN_SAE_ALPHA(STAGE_ALPHA),
+      .SAE_OUT1_SCALE_NS(SAE_OUT1_SCALE_NS),
+      .SAE_OUT1_VT_V(STAGE_VT_V),
+      .SAE_OUT1_ALPHA(STAGE_ALPHA),
+      .SAE_OUT0_SCALE_NS(SAE_OUT0_SCALE_NS),
+      .SAE_OUT0_VT_V(STAGE_VT_V),
+      .SAE_OUT0_ALPHA(STAGE_ALPHA),
+      .OUT_DOUT1_SCALE_NS(OUT_DOUT1_SCALE_NS),
+      .OUT_DOUT1_VT_V(STAGE_VT_V),
+      .OUT_DOUT1_ALPHA(STAGE_ALPHA),
+      .OUT_DOUT0_SCALE_NS(OUT_DOUT0_SCALE_NS),
+      .OUT_DOUT0_VT_V(STAGE_VT_V),
+      .OUT_DOUT0_ALPHA(STAGE_ALPHA),
+      .CLAMP_DROP_V(CLAMP_DROP_V),
+      .CLAMP_LOG_SLOPE_V(CLAMP_LOG_SLOPE_V),
+      .LOSS_VDDA_V(LOSS_VDDA_V),
+      .VDDP_SETTLE_NS(SLOW_RAIL_SETTLE_NS)
+  ) slow_rail (
+      .*,
+      .dout(slow_dout),
+      .ready(slow_ready),
+      .access_ns(slow_access_ns),
+      .vdda(slow_vdda),
+      .data_lost(slow_data_lost),
+      .vddp_late(slow_late)
+  );
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -82,6 +143,10 @@ module logic_bench;
   logic read_pending = 0, lost = 0;
   logic [15:0] lost_words = '0;
   logic [3:0] last_read = 4'd1;
+
+  // the slow model's flag, from the edges that periph_on has been up when ready rises
+  int periph_edges = 0, slow_late_sets = 0, slow_late_clears = 0;
+  logic slow_late_expected = 0;
 
   // one edge of the reference: entry drops the highest output still on, wake raises both rails,
   // counts once, then raises iso_n and ready
@@ -141,8 +206,17 @@ module logic_bench;
     end
     advance(sleep_next);
     if (previous[1] && !expected[1]) latch = 'x;
+    if (expected[1]) periph_edges = previous[1] ? periph_edges + 1 : 0;
+    if (expected[3] && !previous[3]) begin
+      if (periph_edges * PERIOD_NS < SLOW_RAIL_SETTLE_NS) slow_late_sets++;
+      else if (slow_late_expected) slow_late_clears++;
+      slow_late_expected = periph_edges * PERIOD_NS < SLOW_RAIL_SETTLE_NS;
+    end
 
     #0.5 check(outputs === expected, $sformatf("%s: outputs %b, expected %b", what, outputs, expected));
+    check(vddp_late === 1'b0, $sformatf("%s: vddp_late set, though the rail settles within the count", what));
+    check(slow_late === slow_late_expected, $sformatf("%s: slow rail's vddp_late %b, expected %b", what, slow_late,
+                                                      slow_late_expected));
     #0.5;
   endtask
 
@@ -224,7 +298,10 @@ module logic_bench;
     counted = 0;
     held_edges = 0;
     read_pending = 0;
+    slow_late_expected = 0;
     #0.5 check(outputs === RETENTION, $sformatf("%s: outputs %b at the assertion", what, outputs));
+    check(vddp_late === 1'b0 && slow_late === 1'b0, $sformatf("%s: vddp_late %b, slow rail's %b at the assertion",
+                                                              what, vddp_late, slow_late));
     check(data_lost === lost, $sformatf("%s: data_lost %b at the assertion, expected %b", what, data_lost, lost));
 
     repeat (2) step(sleep_value, {what, ", in reset"});
@@ -408,6 +485,13 @@ module logic_bench;
     check(data_lost === 1'b0, "data_lost still set after every word was written");
     read_words("read after the rewrite");
 
+    // slow rail: late after a wake from retention, settled when ready rises again after an entry's first edge
+    to_retention("slow rail, to retention");
+    run("000", 0, "slow rail, wake");
+    check(slow_late === 1'b1, "slow rail: vddp_late low after a wake from retention");
+    run("100", 0, "slow rail, entry turned at edge 0");
+    check(slow_late === 1'b0, "slow rail: vddp_late still high after ready rose on a settled rail");
+
     // reset asserted in every state, with sleep high and with sleep low
     for (int sleep_value = 1; sleep_value >= 0; sleep_value--)
       for (int place = 0; place < 8; place++) begin
@@ -415,6 +499,9 @@ module logic_bench;
         run(reach_pattern(place), 0, {"to ", place_name(place)});
         reset_pulse(sleep_value[0], $sformatf("reset in %s, sleep %0d", place_name(place), sleep_value));
       end
+
+    check(slow_late_sets > 0 && slow_late_clears > 0,
+          $sformatf("slow rail's flag set %0d times and cleared %0d times by ready", slow_late_sets, slow_late_clears));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -3,12 +3,27 @@
 module model_figures;
 
   parameter real VDD = 1.8;
-  parameter real ACCESS_SCALE_NS = 0.0;
-  parameter real ACCESS_VT_V = 0.0;
-  parameter real ACCESS_ALPHA = 0.0;
+  parameter real CLK_WLEN_SCALE_NS = 0.0;
+  parameter real CLK_WLEN_VT_V = 0.0;
+  parameter real CLK_WLEN_ALPHA = 0.0;
+  parameter real WLEN_SAE_SCALE_NS = 0.0;
+  parameter real WLEN_SAE_VT_V = 0.0;
+  parameter real WLEN_SAE_ALPHA = 0.0;
+  parameter real SAE_OUT1_SCALE_NS = 0.0;
+  parameter real SAE_OUT1_VT_V = 0.0;
+  parameter real SAE_OUT1_ALPHA = 0.0;
+  parameter real SAE_OUT0_SCALE_NS = 0.0;
+  parameter real SAE_OUT0_VT_V = 0.0;
+  parameter real SAE_OUT0_ALPHA = 0.0;
+  parameter real OUT_DOUT1_SCALE_NS = 0.0;
+  parameter real OUT_DOUT1_VT_V = 0.0;
+  parameter real OUT_DOUT1_ALPHA = 0.0;
+  parameter real OUT_DOUT0_SCALE_NS = 0.0;
+  parameter real OUT_DOUT0_VT_V = 0.0;
+  parameter real OUT_DOUT0_ALPHA = 0.0;
   parameter real CLAMP_DROP_V = 0.0;
   parameter real CLAMP_LOG_SLOPE_V = 0.0;
-  parameter real LOSS_VDDA_V = 0.0;
+  parameter real VDDP_SETTLE_NS = 0.0;
 
   localparam real PERIOD_NS = 20.0;
 
@@ -16,15 +31,31 @@ module model_figures;
   logic clk = 0, rst_n = 1, sleep = 0, ce = 0, we = 0;
   logic [3:0] addr = '0;
   logic [15:0] din = '0, dout;
-  logic ready, data_lost;
+  logic ready, data_lost, vddp_late;
 
+  // the array is never left in retention with data here, so no loss level is needed
   basram_model #(
-      .ACCESS_SCALE_NS(ACCESS_SCALE_NS),
-      .ACCESS_VT_V(ACCESS_VT_V),
-      .ACCESS_ALPHA(ACCESS_ALPHA),
+      .CLK_WLEN_SCALE_NS(CLK_WLEN_SCALE_NS),
+      .CLK_WLEN_VT_V(CLK_WLEN_VT_V),
+      .CLK_WLEN_ALPHA(CLK_WLEN_ALPHA),
+      .WLEN_SAE_SCALE_NS(WLEN_SAE_SCALE_NS),
+      .WLEN_SAE_VT_V(WLEN_SAE_VT_V),
+      .WLEN_SAE_ALPHA(WLEN_SAE_ALPHA),
+      .SAE_OUT1_SCALE_NS(SAE_OUT1_SCALE_NS),
+      .SAE_OUT1_VT_V(SAE_OUT1_VT_V),
+      .SAE_OUT1_ALPHA(SAE_OUT1_ALPHA),
+      .SAE_OUT0_SCALE_NS(SAE_OUT0_SCALE_NS),
+      .SAE_OUT0_VT_V(SAE_OUT0_VT_V),
+      .SAE_OUT0_ALPHA(SAE_OUT0_ALPHA),
+      .OUT_DOUT1_SCALE_NS(OUT_DOUT1_SCALE_NS),
+      .OUT_DOUT1_VT_V(OUT_DOUT1_VT_V),
+      .OUT_DOUT1_ALPHA(OUT_DOUT1_ALPHA),
+      .OUT_DOUT0_SCALE_NS(OUT_DOUT0_SCALE_NS),
+      .OUT_DOUT0_VT_V(OUT_DOUT0_VT_V),
+      .OUT_DOUT0_ALPHA(OUT_DOUT0_ALPHA),
       .CLAMP_DROP_V(CLAMP_DROP_V),
       .CLAMP_LOG_SLOPE_V(CLAMP_LOG_SLOPE_V),
-      .LOSS_VDDA_V(LOSS_VDDA_V)
+      .VDDP_SETTLE_NS(VDDP_SETTLE_NS)
   ) macro (.*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -39,63 +70,53 @@ module model_figures;
     din = data;
   endtask
 
-  real edge_at, change_at;
-  int edges;
-  logic [15:0] previous;
-
-  initial begin
-    #1 rst_n = 0;
-    #30 rst_n = 1;
-    wait (ready);
-
-    // words 0 and 1
-    #1;
-    cycle(1, 1, 4'd0, 16'hffff);
-    cycle(1, 1, 4'd1, 16'h0000);
-    cycle(1, 0, 4'd1, 16'h0000);
-    cycle(0, 0, 4'd0, 16'h0000);
-
-    // access: clock to dout of a read of word 0 after word 1
+  // clock to dout of a read of word, which must move every bit to expected
+  task automatic timed_read(input logic [3:0] word, input logic [15:0] expected, output real delay_ns);
+    real edge_at;
     @(posedge clk);
-    previous = dout;
     #1 ce = 1;
-    addr = 4'd0;
+    we = 0;
+    addr = word;
     @(posedge clk);
     edge_at = $realtime;
     #1 ce = 0;
-    wait (dout !== previous);
-    change_at = $realtime;
-    if (dout !== 16'hffff) $fatal(1, "read of word 0 gave %h", dout);
-    $display("access_ns = %.4f", change_at - edge_at);
+    wait (dout === expected);
+    delay_ns = $realtime - edge_at;
+  endtask
 
-    // retention, then wake with a read of word 0 at every edge
-    #1 sleep = 1;
-    repeat (6) @(posedge clk);
-    #1 sleep = 0;
-    ce = 1;
-    addr = 4'd0;
-    @(posedge clk);
+  int edges;
+  real access_1_ns, access_0_ns;
+
+  // wake from reset, edge 0 raising periph_on
+  // the first read is registered at the first edge that finds ready high and is captured one edge later
+  // ready is a flop output, so at an edge it still reads as it was before the edge
+  initial begin
+    #1 rst_n = 0;
+    #30 rst_n = 1;
+    @(posedge macro.periph_on);
     edges = 0;
-    while (dout !== 16'hffff && edges < 12) begin
+    do begin
       @(posedge clk);
       edges++;
-    end
-    if (dout !== 16'hffff) $fatal(1, "no correct read within 12 edges of wake");
-    $display("wake_clocks = %0d", edges);
+    end while (ready !== 1'b1 && edges < 12);
+    if (ready !== 1'b1) $fatal(1, "ready did not rise within 12 edges of periph_on");
+    $display("wake_clocks = %0d", edges + 1);
+    $display("vddp_late = %0d", vddp_late);
 
-    // retention again, supply lowered until the array's data are lost
-    #1 sleep = 1;
-    ce = 0;
-    repeat (6) @(posedge clk);
-    while (!data_lost && vdd > 0.0) #1 vdd = vdd - 0.001;
-    if (!data_lost) $fatal(1, "no data loss down to 0 V");
-    $display("loss_supply_v = %.4f", vdd);
-    $display("loss_vdda_v = %.4f", vdda);
+    // words 0 and 1, then each read moves every bit
+    cycle(1, 1, 4'd0, 16'hffff);
+    cycle(1, 1, 4'd1, 16'h0000);
+    cycle(0, 0, 4'd0, 16'h0000);
+    timed_read(4'd1, 16'h0000, access_0_ns);
+    timed_read(4'd0, 16'hffff, access_1_ns);
+    timed_read(4'd1, 16'h0000, access_0_ns);
+    $display("access1_ns = %.4f", access_1_ns);
+    $display("access0_ns = %.4f", access_0_ns);
     $finish;
   end
 
   initial begin
-    #(2000 * PERIOD_NS);
+    #(200 * PERIOD_NS);
     $fatal(1, "model figures did not finish");
   end
 

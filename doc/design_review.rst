@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading it and working cases by hand against
-the specification and the kit. A second reading of the plan added three cases (R11 to R13), and a
-review of the first cut of the macro added R14 to R21. The
-table keeps each finding with its failing case, the fix and the run that covers it. Where the run
-is not built yet, the item is on the open list in ``signoff/pending``.
+the specification and the kit. A second reading of the plan added three cases (R11 to R13), a
+review of the first cut of the macro added R14 to R21, and a review of the drawn slice, the model
+and the flow added R22 to R27. The plan for the model rebuild and the drawn macro was read before
+that work started, and its findings are P1 to P5. The table keeps each finding with its failing
+case, the fix and the run that covers it. Where the run is not built yet, the item is on the open
+list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,93 @@ is not built yet, the item is on the open list in ``signoff/pending``.
      - Every generated netlist and deck says so in its first comment line, and
        ``make check-generated`` compares each with a fresh copy.
      - ``make check-generated`` in CI.
+   * - R22
+     - The model's access law (K, V\ :sub:`T`, alpha) was fitted through the access bench's own
+       circuit at three supplies and compared with the same circuit at a fourth, so model_access
+       read 0.2 to 1.1% whatever the read path did.
+     - serious
+     - The model's access time is the sum of the read path's stages, clk to ``wl_en``, ``wl_en``
+       to ``sae``, ``sae`` to the sense amplifier's output and that output to ``dout``, one read
+       polarity at a time. Each stage has its own alpha-power law, fitted at 1.4, 1.65 and 1.9 V
+       from two block decks of the model bench: ctrl and rowdec loaded with the gates and wire of
+       16 slices and 16 iobits, and the extracted slice with rowdec, ctrl and one iobit reading a
+       1 and a 0.
+     - model_access at every corner, the stage times printed beside the sum, and the planted
+       fault ``sense_stage_trigger.patch``, which fails model_access.
+   * - R23
+     - The loss rail was where the nominal cell's hold SNM falls to 60 mV, not where the weakest
+       cell loses its data, and it read 11 mV low at ff. The clamp law was fitted from 0.6 V up,
+       so the loss supplies at ff and fs extrapolated it.
+     - serious
+     - A second command bench, ``model_loss``, runs under two mismatch samples and takes the loss
+       rail by the hold bench's definition (hold SNM, mean less 4 sigma over 256 cells, reaching
+       zero). The clamp law is fitted from 0.4 to 1.95 V, and the power switch with the whole
+       array in retention is simulated again at the model's data-loss supply.
+     - model_loss_rail (``loss_rail_error_mv``, at most 20 mV) at every corner, 2 samples.
+   * - R24
+     - No check showed a circuit fault moving a model figure. The clamp fault failed hold_snm
+       only, and its move of the model was a hand run.
+     - moderate
+     - An own row on the model's data-loss supply, at most the specification's lowest supply of
+       1.5 V, and a second fault entry of ``clamp_gate.patch`` on it.
+     - model_loss_supply at every corner, 2 samples, and the fault ``clamp_gate_loss_supply``.
+   * - R25
+     - The model's wake latency was the sequencer's count alone, while vddp settles 6.3 to 12.9 ns
+       after ``periph_on``.
+     - moderate
+     - The model bench runs the power switch's wake with the blocks on vddp at the corner and
+       passes the settling time to the model, which raises ``vddp_late`` when ready rises before
+       the rail has settled. The sequencer's bench covers a rail slower than two clocks.
+     - model_wake_rail at every corner and logic_bench.
+   * - R26
+     - CI had no room left: the clean-clone run took 4,852 to 6,056 s, and the wpath runs started
+       last and ran alone at the end of the spec check.
+     - moderate
+     - The own rows are ordered so that march and the two wpath runs start ahead of the short
+       own runs. The model benches and the new faults were measured in run-minutes before they
+       were added.
+     - the CPU table in the README and ``ci_time`` on the open list.
+   * - R27
+     - The README's further figures did not say model, schematic or extracted, several ctrl gates
+       had no size reason, the sense chain's comment gave a target instead of the access run's
+       figure, and the logic bench and the reset test typed in model values without saying that
+       they belong to no corner.
+     - minor
+     - Each of these is mended in place.
+     - reading of the README, ``spice/basram_ctrl.spice`` and the two benches.
+   * - P1
+     - The planned access stages were the wrong ones: ``sae`` is started by ``wl_en`` through the
+       sense chain, so the decoder runs beside it, and four gates after the chain sit on the path.
+     - serious
+     - Stages by their nets (clk to ``wl_en``, ``wl_en`` to ``sae`` with the full ``sae`` load,
+       ``sae`` to the amplifier's outputs, the outputs to ``dout`` with 20 fF), with ``wl_en`` to
+       the wordline printed beside them.
+     - model (``wlen_wl_*_ns`` against ``wlen_sae_*_ns`` at each fit supply).
+   * - P2
+     - With the stage runs on schematics and the access bench on extracted blocks, the check
+       could not have reached 15%, and a block's later extraction could fail a met row.
+     - serious
+     - The stage decks simulate the netlists that the sign-off gives the bench, so the slice in
+       them is the extracted one, and the planted fault sits on the stage-run side.
+     - model at every corner. The stage table is to be printed again once the other blocks are
+       drawn.
+   * - P3
+     - A command bench with no samples runs with mismatch off, so a loss rail under mismatch in
+       the model bench would have been the nominal cell's.
+     - serious
+     - The loss rows are on their own bench with 2 samples at every corner, and model_access
+       stays on the nominal run.
+     - model_loss (it stops when its 256 cells show no spread).
+   * - P4
+     - The macro's LVS would compare against ideal elements, since the top netlist holds rail
+       capacitors, well diodes and wire loads.
+     - serious
+     - To be taken by the drawn macro, with a devices-only top netlist for LVS and a separate
+       loads file for the whole-macro decks.
+     - not built yet, on the open list.
+   * - P5
+     - The CI budgets did not add up: the 22 whole-macro runs are 372 of 497 run-minutes.
+     - serious
+     - The new benches and faults were measured before they were added, and a fault's rerun is
+       kept under about 3 run-minutes a corner.
+     - the CPU table in the README.

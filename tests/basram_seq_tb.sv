@@ -8,18 +8,34 @@ module basram_seq_tb;
   logic clk = 0, rst_n, sleep = 1, ce = 0, we = 0;
   logic [3:0] addr = '0;
   logic [15:0] din = '0, dout;
-  logic ready, data_lost;
+  logic ready, data_lost, vddp_late;
   logic reset_seen = 0;
   int failures = 0, unknowns = 0, checks = 0;
 
-  // the model's values only let it run, and no check here depends on them
+  // the model's values are bench stimuli that belong to no corner, and no check here depends on them
   basram_model #(
-      .ACCESS_SCALE_NS(2.0),
-      .ACCESS_VT_V(0.45),
-      .ACCESS_ALPHA(1.3),
+      .CLK_WLEN_SCALE_NS(0.5),
+      .CLK_WLEN_VT_V(0.45),
+      .CLK_WLEN_ALPHA(1.3),
+      .WLEN_SAE_SCALE_NS(1.0),
+      .WLEN_SAE_VT_V(0.45),
+      .WLEN_SAE_ALPHA(1.3),
+      .SAE_OUT1_SCALE_NS(0.25),
+      .SAE_OUT1_VT_V(0.45),
+      .SAE_OUT1_ALPHA(1.3),
+      .SAE_OUT0_SCALE_NS(0.25),
+      .SAE_OUT0_VT_V(0.45),
+      .SAE_OUT0_ALPHA(1.3),
+      .OUT_DOUT1_SCALE_NS(0.25),
+      .OUT_DOUT1_VT_V(0.45),
+      .OUT_DOUT1_ALPHA(1.3),
+      .OUT_DOUT0_SCALE_NS(0.25),
+      .OUT_DOUT0_VT_V(0.45),
+      .OUT_DOUT0_ALPHA(1.3),
       .CLAMP_DROP_V(0.45),
       .CLAMP_LOG_SLOPE_V(0.05),
-      .LOSS_VDDA_V(0.3)
+      .LOSS_VDDA_V(0.3),
+      .VDDP_SETTLE_NS(10.0)
   ) macro (.*);
 
   always #10 clk = ~clk;

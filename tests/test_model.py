@@ -1,7 +1,11 @@
 import numpy as np
 import pytest
 
-from basram.model import BenchError, alpha_power_fit, clamp_law, crossing
+from pathlib import Path
+
+from basram.model import BenchError, alpha_power_fit, clamp_law, gate_widths, law_ns, wire_loads
+
+CASES = Path(__file__).parent / "cases"
 
 
 def access_law(supplies, scale, vt, alpha):
@@ -65,18 +69,40 @@ def test_clamp_law_refuses_missing_rail():
         clamp_law([0.6, 1.0, 1.5], [0.3, 0.6])
 
 
-def test_crossing_interpolates():
-    rails = [0.6, 0.5, 0.4, 0.3]
-    margins = [0.20, 0.15, 0.08, 0.04]
-    assert crossing(rails, margins, 0.06) == pytest.approx(0.35)
-    assert crossing(rails[::-1], margins[::-1], 0.06) == pytest.approx(0.35)
+def test_gate_widths_follow_the_hierarchy():
+    widths = gate_widths(CASES / "gate_load_slice.spice", "load_slice", ("en", "sel"))
+    assert widths == {("en", "pfet", 0.15): pytest.approx(1.2), ("en", "nfet", 0.15): pytest.approx(0.84),
+                      ("sel", "nfet", 0.45): pytest.approx(2.0)}
 
 
-def test_crossing_takes_the_highest_rail_of_loss():
-    assert crossing([0.6, 0.5, 0.4, 0.3], [0.2, 0.05, 0.1, 0.01], 0.06) == pytest.approx(0.6 - 0.1 * 0.14 / 0.15)
+def test_gate_widths_skip_inner_nets():
+    widths = gate_widths(CASES / "gate_load_slice.spice", "load_slice", ("en",))
+    assert ("en_b", "nfet", 0.15) not in widths
+    assert sum(widths.values()) == pytest.approx(2.04)
 
 
-@pytest.mark.parametrize("margins", [[0.2, 0.15, 0.1, 0.07], [0.05, 0.04, 0.03, 0.02], [0.2, float("nan"), 0.1, 0.0]])
-def test_crossing_refuses_unbracketed_or_garbled(margins):
+def test_gate_widths_refuse_a_net_without_gates():
     with pytest.raises(BenchError):
-        crossing([0.6, 0.5, 0.4, 0.3], margins, 0.06)
+        gate_widths(CASES / "gate_load_slice.spice", "load_slice", ("en", "out"))
+
+
+def test_gate_widths_refuse_a_device_without_width():
+    with pytest.raises(BenchError):
+        gate_widths(CASES / "gate_load_no_width.spice", "load_slice", ("en",))
+
+
+def test_gate_widths_refuse_an_unknown_cell():
+    with pytest.raises(BenchError):
+        gate_widths(CASES / "gate_load_slice.spice", "load_column", ("en",))
+
+
+def test_law_is_the_alpha_power_law():
+    assert law_ns((1.2, 0.8, 1.5), 1.8) == pytest.approx(1.2 * 1.8 / 1.0 ** 1.5)
+    assert law_ns((1.2, 0.8, 2.0), 1.3) == pytest.approx(1.2 * 1.3 / 0.25)
+
+
+def test_wire_loads_scale_the_access_bench_wire():
+    loads = wire_loads(15)
+    assert len(loads) == 16
+    assert "cwsae sae 0 30f" in loads
+    assert "cwsae sae 0 2f" in wire_loads(1)
