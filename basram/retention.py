@@ -1,4 +1,4 @@
-"""Figures of the retention benches: hold SNM on the clamp's rail, data-loss voltage, standby and wake checks."""
+"""Figures of the retention benches: hold SNM on the clamp's rail, standby and wake checks, and the loss rail of a hold SNM sweep."""
 
 import argparse
 import math
@@ -15,9 +15,6 @@ BITS = 16
 WORDS = 16
 MASK = (1 << BITS) - 1
 HOLD_CELLS = 256
-
-# rails of the data-loss sweep, high to low, in volts
-LOSS_RAILS = (0.6, 0.5, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15)
 
 # a resolved cell holds at least this share of its rail across q and qb
 RESOLVED_SHARE = 0.8
@@ -188,9 +185,6 @@ def hold(folder, sigmas=4.0):
     at_0v8 = summary(butterfly_table(folder / "hold_0v8.dat"), sigmas)
     figures |= {"snm_m4s_mv": on_rail["m4s"] * 1e3, "snm_mean_mv": on_rail["mean"] * 1e3,
                 "snm_sigma_mv": on_rail["sigma"] * 1e3, "snm_0v8_m4s_mv": at_0v8["m4s"] * 1e3}
-
-    margins = [summary(butterfly_table(folder / f"loss_{index}.dat"), sigmas)["m4s"] for index in range(len(LOSS_RAILS))]
-    figures["loss_vdda_v"] = loss_voltage(LOSS_RAILS, margins)
     return figures
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from basram.retention import (  # noqa: E402
-    BITS, ENTRY_EDGE, ENTRY_WORD, FIRST_EDGE_NS, HOLD_CELLS, LAST_CAPTURE_EDGE, LOSS_RAILS, MASK, PERIOD_NS,
+    BITS, ENTRY_EDGE, ENTRY_WORD, FIRST_EDGE_NS, HOLD_CELLS, LAST_CAPTURE_EDGE, MASK, PERIOD_NS,
     SECOND_CAPTURE_EDGE, SECOND_WAKE_EDGE, STANDBY_EDGES, STANDBY_FROM_EDGE, WAKE_EDGE, WORDS, edge_ns, hold_state, storage_net,
     wake_reads, word_value)
 
@@ -18,7 +18,6 @@ EDGE_NS = 0.2
 SLEEP_DELAY_NS = 1.0
 PAIRS = 256
 SWEEP_POINTS = 100
-LOSS_POINTS = 40
 
 
 def columns(names, per_line=8):
@@ -54,16 +53,14 @@ def hold_deck():
     lines += ["", ".control", "set wr_vecnames", "set wr_singlescale",
               "tran 1p 2p", "let vdda_ret_v = v(vdda)[0]",
               "wrdata retention.dat v(vdd) v(vdda)", *columns(states, 4), "",
-              "* butterflies on the retention rail, at 0.8 V and down to data loss"]
+              "* butterflies on the retention rail and at 0.8 V; the loss rail is the model_loss bench's"]
 
-    def sweep(rail, table, points=SWEEP_POINTS):
-        return [f"let hold_rail = {rail}", f"let rail_step = hold_rail / {points}", "let sweep_end = hold_rail + rail_step / 2",
+    def sweep(rail, table):
+        return [f"let hold_rail = {rail}", f"let rail_step = hold_rail / {SWEEP_POINTS}", "let sweep_end = hold_rail + rail_step / 2",
                 "alter vrail dc = $&hold_rail", "dc vsweep 0 $&sweep_end $&rail_step", f"wrdata {table}", *columns(curves)]
 
     lines += sweep("vdda_ret_v", "hold_ret.dat")
     lines += sweep("0.8", "hold_0v8.dat")
-    for index, rail in enumerate(LOSS_RAILS):
-        lines += sweep(f"{rail}", f"loss_{index}.dat", LOSS_POINTS)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
