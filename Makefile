@@ -74,6 +74,7 @@ flow:
 # the model's parameters and its check against the extracted slice at one corner
 model: setup layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) model_loss --corner $(CORNER) --samples 2 --out build/signoff/model-loss-$(CORNER)
 
 # the test command: unit tests, then the whole sign-off of every configuration
 test: setup check-generated pytest sequencer signoff

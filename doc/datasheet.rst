@@ -28,9 +28,9 @@ model       the real-number model's equations with the parameters that the model
             at the corner
 ==========  ====================================================================================
 
-Most figures come from the clean-clone sign-off of 72785cb (``signoff run signoff/basram.toml``).
-The circuits have not changed since that revision. Figures from later single runs give their
-command.
+Most figures come from the clean-clone sign-off of 16b0c82 (``signoff run signoff/basram.toml``
+and ``signoff run signoff/basram_colslice.toml`` in ``.ci/run``), which ended SIGNOFF PASS for
+both configurations. Figures from single runs give their command.
 
 
 Pins
@@ -199,33 +199,38 @@ bench.
 =======  ==========  ========  =============  ===================  ============
 corner   temp (C)    vdd (V)   nominal (ns)   under mismatch (ns)  model (ns)
 =======  ==========  ========  =============  ===================  ============
-tt       27          1.5       3.34           3.37                 3.32
-ss       0           1.5       4.15           4.16                 4.19
-ff       70          1.5       2.70           2.74                 2.73
-sf       0           1.5       3.64           3.68                 3.63
-fs       70          1.5       3.26           3.25                 3.25
+tt       27          1.5       3.34           3.37                 3.24
+ss       0           1.5       4.15           4.16                 4.10
+ff       70          1.5       2.70           2.74                 2.71
+sf       0           1.5       3.64           3.68                 3.60
+fs       70          1.5       3.26           3.25                 3.19
 =======  ==========  ========  =============  ===================  ============
 
-The nominal and mismatch columns are from the access runs of the clean-clone sign-off of 72785cb
+The nominal and mismatch columns are from the access runs of the clean-clone sign-off of 16b0c82
 at 1.5 V (extracted). The specification's limit is 8 ns. Its row gives 4.15 ns at ss as the worst
-figure, and the mismatch samples give 4.16 ns. The model column is the access law with each
-corner's fitted parameters (model, parameters under Real-number model).
+figure, and the mismatch samples give 4.16 ns. The model column is the slower read polarity of
+the model's stage sums with each corner's fitted parameters at 1.5 V, as
+``scripts/datasheet_plots.py`` prints it from the same run (model).
 
-The model bench runs the same circuit once more at the corner's own supply, which none of its fit
-points uses, and compares the model with it.
+The model bench runs the access circuit once more at the corner's own supply, which none of its
+fit points uses, and compares each read polarity of the model with it.
 
-=======  ========  ===============  ===========  =========
-corner   vdd (V)   extracted (ns)   model (ns)   error
-=======  ========  ===============  ===========  =========
-tt       1.8       2.255            2.260        0.23 %
-ss       1.5       4.148            4.193        1.07 %
-ff       1.95      1.721            1.739        1.07 %
-sf       1.5       3.645            3.631        0.37 %
-fs       1.5       3.262            3.251        0.33 %
-=======  ========  ===============  ===========  =========
+=======  ========  ====================  ====================  ===============
+corner   vdd (V)   read of 1, extracted  read of 0, extracted  error, worse
+                   / model (ns)          / model (ns)          read
+=======  ========  ====================  ====================  ===============
+tt       1.8       2.171 / 2.223         2.255 / 2.265         2.41 %
+ss       1.5       4.062 / 4.024         4.148 / 4.101         1.14 %
+ff       1.95      1.707 / 1.746         1.721 / 1.757         2.30 %
+sf       1.5       3.586 / 3.588         3.645 / 3.597         1.31 %
+fs       1.5       3.167 / 3.118         3.262 / 3.188         2.26 %
+=======  ========  ====================  ====================  ===============
 
-Each row is one run of ``signoff sim signoff/basram.toml model --corner CORNER --out
-build/signoff/ds_model_CORNER``. The specification's limit on the error is 15 %.
+Each row is the model run of the clean-clone sign-off of 16b0c82 at that corner (extracted slice
+against the model). The specification's limit on the error is 15 %. The model's time is the sum
+of the read path's four stages, each fitted from its own deck, so a slip in one stage run shows
+as an error here: a stage timed from the wrong edge read 24.2 to 31.0 % in the planted fault of
+the same sign-off.
 
 Access time against supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -253,18 +258,19 @@ vdd (V)     tt (ns)   ss (ns)   ff (ns)   sf (ns)   fs (ns)
 .. image:: access_model.png
    :alt: clock to dout against supply, model curves with the extracted runs
 
-The curves are the model's access law with each corner's parameters from the model bench runs
-above (model). The dots are the bench's extracted runs at 1.4, 1.65 and 1.9 V that the law was
-fitted to, the crosses the access runs of the sign-off at 1.5 V and the squares the supply sweep
-(all extracted). The shaded band is the operating range. From 1.4 to 1.95 V the model is within
-1.8 % of every sweep point. Below 1.4 V it extrapolates the fit and stays within 4.3 %, the
-largest difference being at sf and 1.3 V, where the fitted threshold of 1.06 V makes the curve
-steepest.
+The curves are the model's access time, the slower read polarity of its stage sums, with each
+corner's parameters from the model runs of the clean-clone sign-off of 16b0c82 (model). The
+crosses are the access runs of the same sign-off at 1.5 V and the squares the supply sweep above
+(both extracted). The shaded band is the operating range. From 1.4 to 1.95 V the model is within
+3.0 % of every sweep point, the largest difference being at tt, 1.5 and 1.95 V. Below 1.4 V it
+extrapolates the stage laws and stays within 4.3 %, the largest difference being at tt and sf,
+1.3 V.
 
-The three plots of this sheet are drawn by ``python3 scripts/datasheet_plots.py --model-runs
-'build/signoff/ds_model_{corner}' --access-sweep build/sweeps/access/table.rst``. Its other inputs
-default to the wake trace, the values table and the hold logs that a sign-off run leaves in
-``build/signoff/basram/spec``, and were taken from the clean-clone run of 72785cb.
+The three plots of this sheet are drawn by ``python3 scripts/datasheet_plots.py --spec
+build/signoff/basram/spec --access-sweep TABLE``, where TABLE holds the access sweep's table as
+``make sweep-access`` writes it. The script reads the model and model_loss runs' parameters, the
+values table and the wake trace of tt that a sign-off run leaves in its spec folder, here those of
+the clean-clone run of 16b0c82.
 
 
 Supply current and energy
@@ -292,7 +298,7 @@ fs       1.95      14.22      14.48       0.365       0.371        8.01         
 =======  ========  =========  ==========  ==========  ===========  ===========  ==========
 
 The figures are from ``charge_read_pc``, ``charge_write_pc`` and ``peak_ma`` of the pattern runs
-of the clean-clone sign-off of 72785cb, one run for each row (extracted, the corner's temperature
+of the clean-clone sign-off of 16b0c82, one run for each row (extracted, the corner's temperature
 and the row's supply). The peak is the highest supply current of the run through the bench's
 1 ohm and 1 nH. The same bench read every word right at every corner at 1.4 V in the same
 sign-off, and at 1.3 V in the supply sweep (``make sweep-pattern``, extracted).
@@ -326,7 +332,7 @@ After a wake the ``dout`` latch holds no defined value until the first read land
 The wake bench starts the whole macro in retention with the sequencer co-simulated, wakes it and
 reads all 16 words. The entry bench writes a word at the edge that samples ``sleep`` high, holds
 retention for two clocks, wakes the macro again and reads the word back. The table gives the wake
-runs of the clean-clone sign-off of 72785cb (extracted), each corner at its own supply and
+runs of the clean-clone sign-off of 16b0c82 (extracted), each corner at its own supply and
 temperature.
 
 =======  ======  ======  ==================  =================  ==================
@@ -406,36 +412,37 @@ sf       1.5       1.026 to 1.027         0.473 to 0.474       239.8 to 242.6
 fs       1.5       1.039                  0.461                408.0 to 411.5
 =======  ========  =====================  ===================  ======================
 
-Two fixed-seed mismatch samples of the hold bench at each corner, clean-clone sign-off of 72785cb
+Two fixed-seed mismatch samples of the hold bench at each corner, clean-clone sign-off of 16b0c82
 (schematic). The specification's limit on hold SNM is 60 mV at ff.
 
 Data-loss supply
 ~~~~~~~~~~~~~~~~
 
-The stored words are lost when vdd falls so far in retention that vdda drops below the loss rail.
-Two loss rails are given. The model's loss rail is the array rail at which the hold SNM of the
-nominal cell falls to 60 mV, the specification's hold SNM limit. The hold bench's loss rail is the
-highest rail at which hold SNM, mean less 4 sigma over 256 cells under mismatch, reaches zero.
+The stored words are lost when vdd falls so far in retention that vdda drops below the loss rail,
+the highest rail at which hold SNM, mean less 4 sigma over 256 cells under mismatch, reaches
+zero. The model_loss bench finds that rail in each of two fixed-seed mismatch samples at every
+corner, fits the clamp law from 0.4 to 1.95 V, lowers vdd in the model in retention until
+``data_lost`` rises, and then simulates the power switch with the whole array at that supply to
+check the law where it is used.
 
-=======  ===============  ================  ================  =========================
-corner   model loss       data-loss         hold bench loss   supply at the hold
-         rail (V)         supply (V)        rail (V)          bench's rail (V)
-=======  ===============  ================  ================  =========================
-tt       0.352            0.707             0.329             0.679
-ss       0.444            0.906             0.420             0.878
-ff       0.300            0.564             0.311             0.581
-sf       0.498            0.882             0.457             0.833
-fs       0.226            0.488             0.189             0.430
-=======  ===============  ================  ================  =========================
+=======  ================  ================  ===================  ==================
+corner   data-loss         loss rail (V)     rail of the switch   nominal cell's
+         supply (V)                          at that supply (V)   rail (V)
+=======  ================  ================  ===================  ==================
+tt       0.686             0.334             0.331                0.352
+ss       0.894             0.432             0.429                0.446
+ff       0.601             0.316             0.312                0.300
+sf       0.878             0.490             0.487                0.498
+fs       0.454             0.201             0.198                0.226
+=======  ================  ================  ===================  ==================
 
-The first two columns are from the model bench runs named under Clock to dout (model). The loss rail
-is the parameter ``LOSS_VDDA_V``, taken from schematic butterflies of one nominal cell. The
-data-loss supply is the highest supply at which the model, with vdd lowered in retention, flags the
-words lost. The hold bench column is the higher of its two samples in the clean-clone sign-off of
-72785cb (schematic). The last column is the supply at which the model's retention rail reaches the
-hold bench's loss rail, as ``scripts/datasheet_plots.py`` prints it (model). The clamp law is fitted
-from 0.6 to 1.95 V, so the supplies at ff and fs, below 0.6 V, extrapolate it. vdd must stay above
-the highest of these supplies, 0.91 V at ss, throughout retention.
+Each row is the sample with the higher data-loss supply, from the model_loss runs of the clean-clone sign-off of 16b0c82.
+The data-loss supply is the model's (model, with the clamp law and loss rail fitted in the same
+run); the loss rail and the switch's rail are schematic runs under mismatch. The last column is
+the rail at which one pair drawn without mismatch falls to 60 mV of hold SNM (schematic), printed
+for comparison, since a nominal cell's margin need not reach zero. vdd must stay above the
+highest data-loss supply, 0.89 V at ss, throughout retention. The specification's lowest supply
+of 1.5 V lies well above it at every corner, which the own row model_loss_supply holds.
 
 .. image:: retention_model.png
    :alt: retention rail against supply from the model, with each corner's loss rail
@@ -448,7 +455,7 @@ Margins
 -------
 
 Bitcell margins under mismatch at 1.5 V, mean less 4 sigma over 256 cells, the worse of two
-fixed-seed samples, from the rsnm and wm runs of the clean-clone sign-off of 72785cb (schematic).
+fixed-seed samples, from the rsnm and wm runs of the clean-clone sign-off of 16b0c82 (schematic).
 The read-disturb runs hold each read for 6 ns with the bitlines 115 to 127 mV above the rail.
 That is longer than the macro's wordline pulse (3.79 ns at most) and higher than any bitline that
 the pattern runs print (18.8 mV at most).
@@ -466,7 +473,7 @@ fs       70        223.2          270.2                0
 The specification's limits are 45 mV of read SNM and 150 mV of write margin. The sense amplifier
 saw a bitline split of at least 100.5 times its offset sigma and the sense latch a split of at
 least 358 mV, both under mismatch at every corner at 1.5 V (sense and access runs of the
-clean-clone sign-off of 185dc17, extracted).
+clean-clone sign-off of 16b0c82, extracted).
 
 The supply sweep of the wm bench (``make sweep-wm``, two samples, schematic, design notes, Supply
 sweeps down to 1.3 V) gives the write margin against supply. It falls by about 65 mV for every
@@ -513,90 +520,126 @@ cell                   size (um)         area (um2)
 ``basram_slicearray``  118.72 x 65.53    7779.7
 =====================  ================  ===========
 
-The slice area is from the colslice sign-off of the clean-clone run of 72785cb
-(``signoff run signoff/basram_colslice.toml``), which also passed DRC in the kit's KLayout deck and
-Magic's full rules, LVS against the slice's schematic with 142 devices, and the slice's own read
-row. The array cell was added to the same configuration after that revision. Its run
-(``signoff run signoff/basram_colslice.toml -v``) gave SIGNOFF PASS with no DRC violation at the
-15 joints between slices and 2272 devices matched in LVS (design notes, Slice array layout).
+The areas are from the colslice configuration of the clean-clone sign-off of 16b0c82
+(``signoff run signoff/basram_colslice.toml``), which also passed DRC in the kit's KLayout deck
+and Magic's full rules on the slice and on the array cell with its 15 joints between slices, LVS
+against the schematics with 142 devices for the slice and 2272 for the array cell, and the slice's
+own read row (design notes, Slice array layout).
 
 
 Real-number model
 -----------------
 
-``basram_model`` (in ``rtl/basram_model.sv``) contains the real sequencer, the 16 words and three
-equations in the supply, which is a real input. It is for simulation only.
+``basram_model`` (in ``rtl/basram_model.sv``) contains the real sequencer, the 16 words and its
+equations in the supply, which is a real input. It is for simulation only. The design notes,
+Real-number model, give the equations, the stage runs and their results at every corner.
 
 =====================  ========================================================
 behaviour              equation or rule
 =====================  ========================================================
-read access            :math:`t = K \, V_{DD} / (V_{DD} - V_T)^{\alpha}`
+read access            the sum of four stages, clk to ``wl_en``, ``wl_en`` to ``sae``,
+                       ``sae`` to the amplifier's output and that output to ``dout``, each
+                       :math:`t = K \, V_{DD} / (V_{DD} - V_T)^{\alpha}`; bits of 1 land after
+                       the sum through ``sa_out``, bits of 0 after the sum through ``sa_outb``
 retention rail         :math:`V_{DDA} = V_{DD} - (D + S \ln V_{DD})` while ``array_on`` is low
-data loss              every word unknown and ``data_lost`` high once vdda falls below the
-                       loss rail in retention, cleared word by word as each is written
+data loss              a written word becomes unknown and ``data_lost`` rises once vdda falls
+                       below the loss rail in retention; cleared word by word as each is written
 wake latency           the sequencer's own steps, four clocks
+wake rail              ``vddp_late`` rises at the edge at which ``ready`` rises if less than
+                       ``VDDP_SETTLE_NS`` has passed since ``periph_on`` rose
 =====================  ========================================================
 
-The model has no default parameters and stops at time zero unless all six are given. Each set
-belongs to one corner and its temperature.
+The model has no default parameters. Each group stops the simulation with a fatal message where
+it is first needed and missing: the 18 stage parameters at the first read, the clamp law in
+retention, the loss rail once a written word is held in retention, and the settling time when
+``ready`` rises. Each set belongs to one corner and its temperature.
 
-=======  ===============  ============  ============  =============  ==================  =============
-corner   ACCESS_SCALE_NS  ACCESS_VT_V   ACCESS_ALPHA  CLAMP_DROP_V   CLAMP_LOG_SLOPE_V   LOSS_VDDA_V
-=======  ===============  ============  ============  =============  ==================  =============
-tt       1.21877          0.8190        1.55332       0.412444       0.161627            0.351959
-ss       1.58497          0.7605        1.87987       0.481511       0.179801            0.443642
-ff       1.10598          0.7905        1.45543       0.351563       0.150394            0.299695
-sf       0.898251         1.0580        1.21413       0.405634       0.162359            0.498210
-fs       1.22595          0.8315        1.41510       0.388193       0.174602            0.225852
-=======  ===============  ============  ============  =============  ==================  =============
+=============================================  ===================================================
+parameters                                     block run that fits them
+=============================================  ===================================================
+``CLK_WLEN_*``, ``WLEN_SAE_*`` (each            control deck of the model bench: ctrl and rowdec with
+``SCALE_NS``, ``VT_V``, ``ALPHA``)              the gates of 16 slices and 16 iobits on their
+                                               outputs, at 1.4, 1.65 and 1.9 V
+``SAE_OUT1_*``, ``SAE_OUT0_*``,                 read deck of the model bench: the access bench's
+``OUT_DOUT1_*``, ``OUT_DOUT0_*``                circuit with the extracted slice, at 1.4, 1.65 and
+                                               1.9 V
+``CLAMP_DROP_V``, ``CLAMP_LOG_SLOPE_V``         the power switch in retention with the whole array,
+                                               0.4 to 1.95 V
+``LOSS_VDDA_V``                                model_loss bench, hold SNM of 256 cells under
+                                               mismatch, mean less 4 sigma, reaching zero
+``VDDP_SETTLE_NS``                             wake-rail deck of the model bench
+=============================================  ===================================================
 
-The parameters are from the model bench runs named under Clock to dout, and each run writes them
-to ``spec/model/CORNER/parameters.txt`` in its folder. The access law is fitted to the extracted
-access circuit at 1.4, 1.65 and 1.9 V, the clamp drop by least squares to the power switch in
-retention with the whole array at 0.6, 1.0, 1.5 and 1.95 V, and the loss rail to butterflies of
-the nominal cell. They are fitted again at one corner, for example after a circuit change, with::
+Each model bench run writes its parameters to ``parameters.txt`` in its run folder
+(``spec/model/CORNER`` and ``spec/model_loss/CORNER_sample_N``). They are fitted again at one
+corner, for example after a circuit change, with::
 
     signoff sim signoff/basram.toml model --corner CORNER --out build/signoff/model-CORNER
+    signoff sim signoff/basram.toml model_loss --corner CORNER --samples 2 --out build/signoff/model-loss-CORNER
 
-or ``make model CORNER=CORNER``. A run takes about 2.5 minutes on one thread. The model is
-instantiated as follows and compiled with the sequencer's RTL
-(``iverilog -g2012 rtl/basram_seq.sv rtl/basram_model.sv`` and the chip's bench). The
-parameters shown are those of tt.
+or ``make model CORNER=CORNER``. A model run took 1.4 to 1.7 minutes and a model_loss
+sample 0.55 to 0.73 minutes in that clean-clone sign-off, each on one thread beside five other runs. The
+retention parameters of a chip's simulation are those of the sample with the higher data-loss
+supply. The model is compiled with the sequencer's RTL (``iverilog -g2012 rtl/basram_seq.sv
+rtl/basram_model.sv`` and the chip's bench) and instantiated as follows, with the parameters of
+tt: the model run and the model_loss sample with the higher data-loss supply of the clean-clone
+sign-off of 16b0c82.
 
 .. code-block:: systemverilog
 
    basram_model #(
-       .ACCESS_SCALE_NS(1.21877),
-       .ACCESS_VT_V(0.8190),
-       .ACCESS_ALPHA(1.55332),
-       .CLAMP_DROP_V(0.412444),
-       .CLAMP_LOG_SLOPE_V(0.161627),
-       .LOSS_VDDA_V(0.351959)
+       .CLK_WLEN_SCALE_NS(0.316486),
+       .CLK_WLEN_VT_V(0.8665),
+       .CLK_WLEN_ALPHA(1.23519),
+       .WLEN_SAE_SCALE_NS(0.463905),
+       .WLEN_SAE_VT_V(1.052),
+       .WLEN_SAE_ALPHA(1.1028),
+       .SAE_OUT1_SCALE_NS(0.0787492),
+       .SAE_OUT1_VT_V(0.9935),
+       .SAE_OUT1_ALPHA(1.52279),
+       .SAE_OUT0_SCALE_NS(0.182286),
+       .SAE_OUT0_VT_V(0.545),
+       .SAE_OUT0_ALPHA(2.57823),
+       .OUT_DOUT1_SCALE_NS(0.120369),
+       .OUT_DOUT1_VT_V(0.9205),
+       .OUT_DOUT1_ALPHA(1.30445),
+       .OUT_DOUT0_SCALE_NS(0.123622),
+       .OUT_DOUT0_VT_V(1.2095),
+       .OUT_DOUT0_ALPHA(0.642427),
+       .CLAMP_DROP_V(0.412831),
+       .CLAMP_LOG_SLOPE_V(0.161699),
+       .LOSS_VDDA_V(0.334277),
+       .VDDP_SETTLE_NS(6.83056)
    ) sram (
        .vdd(vdd), .clk(clk), .rst_n(rst_n), .sleep(sleep),
        .ce(ce), .we(we), .addr(addr), .din(din),
        .dout(dout), .ready(ready),
-       .access_ns(access_ns), .vdda(vdda), .data_lost(data_lost)
+       .access_ns(access_ns), .vdda(vdda), .data_lost(data_lost), .vddp_late(vddp_late)
    );
 
 ``vdd``, ``access_ns`` and ``vdda`` are ``real``, ``addr`` is 4 bits and ``din`` and ``dout`` 16.
-The model gives ``dout`` a clock to dout delay of ``access_ns`` after the edge, ``dout`` low while
-the outputs are isolated, and ``dout`` unknown after the periphery was off until the first read.
-A read in flight when the periphery turns off never lands. The model has no bit-level timing, no
-setup or hold check, no read disturb, no write failure and no supply current. Its access law is
-fitted between 1.4 and 1.9 V and extrapolates outside that range.
+``access_ns`` is the slower read polarity. The model gives ``dout`` low while the outputs are
+isolated and unknown after the periphery was off until the first read. A read in flight when the
+periphery turns off never lands. ``vddp_late`` is the model's flag of a wake whose periphery rail
+has not settled when ``ready`` rises; a chip bench that changes the wake timing, or drives the
+model with a clock faster than 50 MHz, should check that it stays low. The model has no bit-level
+timing, no setup or hold check, no read disturb, no write failure and no supply current. Its
+stage laws are fitted between 1.4 and 1.9 V and extrapolate outside that range.
 
 
 Open items
 ----------
 
-The clean-clone sign-off of 72785cb ended SIGNOFF OPEN, because the model, the sequencer's bench,
-reset test and flow were built after that revision. The clean-clone sign-off of 185dc17, on the
-same circuits, ended SIGNOFF PASS for both configurations. It met every row, among them the
-model's at every corner (0.23 to 1.07 %), the sequencer's bench and reset test (0 failures and
-0 unknown outputs) and the flow's (0 violations, worst slack 0.155 ns of hold at the fast corner),
-and it caught every planted fault. The following items bear on the use of the macro.
+The clean-clone sign-off of 16b0c82 ended SIGNOFF PASS for both configurations. It met every
+row, among them the model's access at every corner (1.14 to 2.41 %), the model's loss rail
+(within 3.6 mV of the switch's rail), data-loss supply (0.89 V at most) and wake flag (0 at every
+corner), the sequencer's bench and reset test (0 failures and 0 unknown outputs) and the flow's
+(0 violations, worst slack 0.155 ns of hold at the fast corner), and it caught all six planted
+faults. The following items bear on the use of the macro.
 
+* Only the column slice is drawn. The row decoder, the control block, the data bits and the power
+  switch are schematics with estimated wire loads, so there is no macro layout, abstract or area
+  yet, and the model's control stages and the access figures hold those estimates.
 * Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
 * At ff, 70 C, 1.95 V with resistors and capacitors high, the write path's bitline at the flip
   reads 51.2 mV against the design's own 50 mV budget. Every cell is written there.
@@ -605,7 +648,8 @@ and it caught every planted fault. The following items bear on the use of the ma
   path's bitline above (design notes, Crossings of the operating ranges).
 * Standby at ff, 70 C, 1.95 V is 830 nA, above the 200 nA that the specification holds at typical
   conditions only (Standby current above).
-* The data-loss supplies come from the model's clamp law, and at ff and fs they extrapolate it below
-  its fit range. No transistor run of the whole macro at those supplies was made for this sheet.
+* The data-loss supply is the model's. The power switch with the whole array, simulated at that
+  supply, lands within 4 mV of the loss rail, but no whole-macro transient at those supplies was
+  made for this sheet.
 * Below the operating range the write margin at fs misses the specification's 150 mV at 1.3 V
   (141.0 mV).

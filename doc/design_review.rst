@@ -115,8 +115,10 @@ list in ``signoff/pending``.
      - moderate
      - Loss is defined on vdda, which the model computes as vdd less the clamp drop in sleep. hold
        sweeps the rail down and prints the loss voltage and the clamp drop at each corner.
-     - hold (loss_vdda_v, clamp_drop_v), and the model bench, which fits the clamp drop against
-       the supply and finds the loss rail at every corner (design notes, Real-number model).
+     - hold (clamp_drop_v), and the model_loss bench, which fits the clamp drop against the
+       supply and finds the loss rail under mismatch at every corner (design notes, Real-number
+       model). The hold bench swept the loss rail itself until the model_loss bench took it by the
+       same definition.
    * - R14
      - ``pre_n`` and ``wsel`` couple the floating bitlines up to 300 mV above vdd, so the rsnm
        bench, which reads with its bitlines at vdd, holds read SNM and read flips under a milder

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Generates doc/access_model.png, doc/retention_model.png and doc/wake.png for the datasheet.
 
-The first two are drawn from the real-number model's parameters as the model bench fitted them at
-each corner; the third from the wake.dat of a wake run at tt.
+The first two are drawn from the real-number model's parameters as the model and model_loss benches
+of a sign-off run fitted them at each corner; the third from the wake.dat of its wake run at tt.
 """
 
 import argparse
@@ -18,8 +18,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-PARAMETERS = ["ACCESS_SCALE_NS", "ACCESS_VT_V", "ACCESS_ALPHA", "CLAMP_DROP_V", "CLAMP_LOG_SLOPE_V", "LOSS_VDDA_V"]
-FIT_SUPPLIES = (1.4, 1.65, 1.9)
+STAGES = {1: ("CLK_WLEN", "WLEN_SAE", "SAE_OUT1", "OUT_DOUT1"), 0: ("CLK_WLEN", "WLEN_SAE", "SAE_OUT0", "OUT_DOUT0")}
+LAW_PARAMETERS = [f"{stage}_{part}" for stage in ("CLK_WLEN", "WLEN_SAE", "SAE_OUT1", "SAE_OUT0", "OUT_DOUT1", "OUT_DOUT0")
+                  for part in ("SCALE_NS", "VT_V", "ALPHA")]
+LOSS_PARAMETERS = ["CLAMP_DROP_V", "CLAMP_LOG_SLOPE_V", "LOSS_VDDA_V"]
+SAMPLES = (1, 2)
 COLORS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
 
 # clock of the wake bench, whose wake edge is its fourth rising edge
@@ -47,17 +50,33 @@ def read_numbers(path, names):
     return found
 
 
-def model_run(pattern, corner):
-    folder = Path(pattern.format(corner=corner)) / "spec" / "model" / corner
-    parameters = read_numbers(folder / "parameters.txt", PARAMETERS)
-    figure_names = ["access_1v40_ns", "access_1v65_ns", "access_1v90_ns", "loss_supply_v"]
-    figures = read_numbers(folder / "command.log", figure_names)
+def model_run(spec, corner):
+    """Stage laws of the model bench at the corner, and its own figures."""
+    folder = Path(spec) / "model" / corner
+    parameters = read_numbers(folder / "parameters.txt", LAW_PARAMETERS)
+    figures = read_numbers(folder / "command.log", ["access_extracted_ns", "access_error_pct"])
     return parameters, figures
 
 
-def access_ns(parameters, supply):
-    scale, vt, alpha = parameters["ACCESS_SCALE_NS"], parameters["ACCESS_VT_V"], parameters["ACCESS_ALPHA"]
+def loss_run(spec, corner):
+    """Retention parameters of the model_loss sample with the higher data-loss supply, and its figures."""
+    runs = []
+    for sample in SAMPLES:
+        folder = Path(spec) / "model_loss" / f"{corner}_sample_{sample}"
+        parameters = read_numbers(folder / "parameters.txt", LOSS_PARAMETERS)
+        runs.append((loss_supply(parameters), parameters, read_numbers(folder / "command.log", ["loss_supply_v"])))
+    _, parameters, figures = max(runs, key=lambda run: run[0])
+    return parameters, figures
+
+
+def stage_ns(parameters, stage, supply):
+    scale, vt, alpha = (parameters[f"{stage}_{part}"] for part in ("SCALE_NS", "VT_V", "ALPHA"))
     return scale * supply / (supply - vt) ** alpha
+
+
+def access_ns(parameters, supply):
+    """The slower read polarity, each the sum of its stages, as the model has it."""
+    return np.maximum(*(sum(stage_ns(parameters, stage, supply) for stage in STAGES[polarity]) for polarity in (1, 0)))
 
 
 def retention_rail(parameters, supply):
@@ -94,13 +113,6 @@ def signoff_access(path):
     return found
 
 
-def hold_loss_rail(pattern, corner):
-    """Highest loss_vdda_v of the hold bench's mismatch samples at the corner."""
-    rails = [read_numbers(Path(pattern.format(corner=corner, sample=sample)), ["loss_vdda_v"])["loss_vdda_v"]
-             for sample in (1, 2)]
-    return max(rails)
-
-
 def access_sweep(path):
     """Clock to dout of each corner against supply from the table that make sweep-access writes."""
     if not path.is_file():
@@ -127,11 +139,9 @@ def plot_access(runs, signoff, sweep, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     axes.axvspan(1.5, 1.95, color="0.93", zorder=0)
     for corner in CORNERS:
-        parameters, figures = runs[corner]
+        parameters, _ = runs[corner]
         color = COLORS[corner]
         axes.plot(supplies, access_ns(parameters, supplies), color=color, label=corner)
-        points = [figures["access_1v40_ns"], figures["access_1v65_ns"], figures["access_1v90_ns"]]
-        axes.plot(FIT_SUPPLIES, points, "o", color=color, markersize=4)
         axes.plot([1.5], [signoff[corner]], "x", color=color, markersize=6)
         if sweep:
             supplies_run, times = zip(*sweep[corner])
@@ -139,7 +149,7 @@ def plot_access(runs, signoff, sweep, path):
     axes.axvline(1.4, color="0.5", linestyle=":", linewidth=0.8)
     axes.set_xlabel("vdd (V)")
     axes.set_ylabel("clock to dout (ns)")
-    axes.set_title("Read access, real-number model (lines)\nextracted: fit points (dots), sign-off (crosses)"
+    axes.set_title("Read access, real-number model from its stage runs (lines)\nextracted: sign-off at 1.5 V (crosses)"
                    + (", supply sweep (squares)" if sweep else ""), fontsize=10)
     axes.set_xlim(1.28, 1.97)
     axes.grid(True, linewidth=0.3)
@@ -149,11 +159,11 @@ def plot_access(runs, signoff, sweep, path):
     plt.close(figure)
 
 
-def plot_retention(runs, path):
+def plot_retention(losses, path):
     supplies = np.linspace(0.4, 1.95, 156)
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     for corner in CORNERS:
-        parameters, _ = runs[corner]
+        parameters, _ = losses[corner]
         color = COLORS[corner]
         axes.plot(supplies, retention_rail(parameters, supplies), color=color, label=corner)
         axes.axhline(parameters["LOSS_VDDA_V"], color=color, linestyle=":", linewidth=0.8)
@@ -161,7 +171,7 @@ def plot_retention(runs, path):
         axes.plot([crossing], [parameters["LOSS_VDDA_V"]], "o", color=color, markersize=4)
     axes.set_xlabel("vdd (V)")
     axes.set_ylabel("vdda in retention (V)")
-    axes.set_title("Retention rail and loss rail (dotted), real-number model", fontsize=10)
+    axes.set_title("Retention rail and loss rail (dotted), real-number model\nworse of two mismatch samples", fontsize=10)
     axes.set_xlim(0.4, 1.95)
     axes.set_ylim(0, 1.6)
     axes.grid(True, linewidth=0.3)
@@ -220,35 +230,29 @@ def plot_wake(trace, path, start_ns, stop_ns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--model-runs", default="build/signoff/model-{corner}",
-                        help="folder of each corner's model bench run, with {corner}")
-    parser.add_argument("--wake", default="build/signoff/basram/spec/wake/tt/wake.dat")
-    parser.add_argument("--values", default="build/signoff/basram/spec/values.csv",
-                        help="values.csv of a sign-off run, for the access rows at 1.5 V")
-    parser.add_argument("--hold", default="build/signoff/basram/spec/hold/{corner}_sample_{sample}/post.log",
-                        help="post.log of each hold run, with {corner} and {sample}")
+    parser.add_argument("--spec", default="build/signoff/basram/spec",
+                        help="spec folder of a sign-off run, with the model, model_loss and wake runs and values.csv")
     parser.add_argument("--access-sweep", help="table.rst of make sweep-access, drawn as points when given")
     parser.add_argument("--doc", default="doc")
     arguments = parser.parse_args(argv)
-    doc = Path(arguments.doc)
+    doc, spec = Path(arguments.doc), Path(arguments.spec)
 
     try:
-        runs = {corner: model_run(arguments.model_runs, corner) for corner in CORNERS}
+        runs = {corner: model_run(spec, corner) for corner in CORNERS}
+        losses = {corner: loss_run(spec, corner) for corner in CORNERS}
         for corner in CORNERS:
-            parameters, figures = runs[corner]
+            parameters, _ = runs[corner]
+            retention, figures = losses[corner]
             at_1v3 = access_ns(parameters, 1.3)
             print(f"{corner}: access {at_1v3:.3f} ns at 1.3 V, {access_ns(parameters, 1.5):.3f} ns at 1.5 V, "
-                  f"{access_ns(parameters, 1.95):.3f} ns at 1.95 V; data-loss supply {loss_supply(parameters):.3f} V "
+                  f"{access_ns(parameters, 1.95):.3f} ns at 1.95 V; data-loss supply {loss_supply(retention):.3f} V "
                   f"(bench {figures['loss_supply_v']:.3f} V)")
             if not math.isfinite(at_1v3):
                 raise PlotError(f"{corner}: no access time at 1.3 V")
-            hold_rail = hold_loss_rail(arguments.hold, corner)
-            print(f"{corner}: hold bench loss rail {hold_rail:.3f} V, reached at a supply of "
-                  f"{loss_supply(parameters, hold_rail):.3f} V on the model's retention rail")
         sweep = access_sweep(Path(arguments.access_sweep)) if arguments.access_sweep else None
-        plot_access(runs, signoff_access(Path(arguments.values)), sweep, doc / "access_model.png")
-        plot_retention(runs, doc / "retention_model.png")
-        plot_wake(read_trace(Path(arguments.wake)), doc / "wake.png", 40.0, 170.0)
+        plot_access(runs, signoff_access(spec / "values.csv"), sweep, doc / "access_model.png")
+        plot_retention(losses, doc / "retention_model.png")
+        plot_wake(read_trace(spec / "wake" / "tt" / "wake.dat"), doc / "wake.png", 40.0, 170.0)
     except PlotError as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1

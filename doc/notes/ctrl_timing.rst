@@ -43,7 +43,7 @@ The slave transmission gate and master inverter of the registers were widened, t
 decode of a write (``wr0``, ``wr1``) is now formed from the registers by small NOR gates ahead
 of ``wl_en``, so the registers see light loads, and the replica has four more inverters. The
 clock to wordline delay grew by 0.2 ns to 1.62 ns at ss, 1.5 V, and the sense delay chain was
-shortened to keep ``sae`` near 3.0 ns (the access bench of the clean-clone sign-off of 185dc17
+shortened to keep ``sae`` near 3.0 ns (the access bench of the clean-clone sign-offs of 185dc17 and 16b0c82
 prints 3.165 ns at ss). No pulse is left on ``wen`` or the selects. The tightest
 case is ff, 70 C, 1.95 V, where the write enable register settles 0.14 ns before the NOR stage
 rises and ``wr0`` and ``wr1`` settle 0.2 ns before ``wl_en``.

@@ -71,9 +71,12 @@ Retention benches
 The benches are typed out by ``scripts/gen_retention.py``. The hold bench holds the power switch
 in retention with the full array of 256 cells on vdda as its load, wordlines and bitlines low as
 the collapsed periphery leaves them. It then takes butterfly curves of 256 half-cell pairs (each
-half its own mismatch draw, wordline low) on the rail that the clamp gave, at 0.8 V, and at each
-rail from 0.6 V down to 0.15 V. The data-loss voltage ``loss_vdda_v`` is the highest rail at which
-hold SNM, mean less 4 sigma, reaches zero, taken linearly between the swept rails.
+half its own mismatch draw, wordline low) on the rail that the clamp gave and at 0.8 V. Before
+16b0c82 it also swept the rail from 0.6 V down to 0.15 V and printed the data-loss voltage
+``loss_vdda_v``, the highest rail at which hold SNM, mean less 4 sigma, reaches zero. The
+model_loss bench now takes that rail by the same definition on a finer grid (design notes,
+Real-number model), and the hold bench's sweep, which took about 60% of each hold run, was
+dropped.
 
 The standby bench runs the whole macro in retention for 20 clocks with the sequencer held in
 retention and averages the vdd current over the last 18. The wake bench starts in retention,
@@ -101,19 +104,21 @@ released. Every post script fails on a transient fallback of the operating point
 Results
 -------
 
-Figures from the clean-clone sign-off of 72785cb. The hold bench is schematic transistors and ran
-two mismatch samples at every corner, and the table gives the range. The wake and standby benches
-hold the drawn and extracted slices.
+Figures from the clean-clone sign-off of 16b0c82. The hold bench is schematic transistors and ran
+two mismatch samples at every corner, and the table gives the range. The last column is the loss
+rail of the model_loss bench's two samples (schematic). The wake and standby benches hold the
+drawn and extracted slices.
 
-=======  ==============  ==============  ===============  ===============  ==============
-corner   vdda_ret_v      clamp_drop_v    snm_m4s_mv       snm_0v8_m4s_mv   loss_vdda_v
-=======  ==============  ==============  ===============  ===============  ==============
-tt       1.290 to 1.292  0.508 to 0.510  417.4 to 419.7   235.2 to 236.8   0.329 to 0.329
-ss       0.944 to 0.946  0.554 to 0.556  302.0 to 304.1   246.5 to 247.7   0.419 to 0.420
-ff       1.482 to 1.484  0.466 to 0.468  468.7 to 473.5   223.2 to 225.8   0.307 to 0.311
-sf       1.026 to 1.027  0.473 to 0.474  239.8 to 242.6   154.8 to 156.7   0.454 to 0.457
-fs       1.039 to 1.039  0.461 to 0.461  408.0 to 411.5   298.9 to 302.9   0.184 to 0.189
-=======  ==============  ==============  ===============  ===============  ==============
+=======  ==============  ==============  ===============  ===============  ==================
+corner   vdda_ret_v      clamp_drop_v    snm_m4s_mv       snm_0v8_m4s_mv   model_loss
+                                                                           loss_vdda_v
+=======  ==============  ==============  ===============  ===============  ==================
+tt       1.290 to 1.292  0.508 to 0.510  417.4 to 419.7   235.2 to 236.8   0.332 to 0.334
+ss       0.944 to 0.946  0.554 to 0.556  302.0 to 304.1   246.5 to 247.7   0.428 to 0.432
+ff       1.482 to 1.484  0.466 to 0.468  468.7 to 473.5   223.2 to 225.8   0.309 to 0.316
+sf       1.026 to 1.027  0.473 to 0.474  239.8 to 242.6   154.8 to 156.7   0.489 to 0.490
+fs       1.039 to 1.039  0.461 to 0.461  408.0 to 411.5   298.9 to 302.9   0.196 to 0.201
+=======  ==============  ==============  ===============  ===============  ==================
 
 =======  ======  ======  ===========  ===========  =======  ============  ==============
 corner   clocks  errors  vdda_wake_v  vddp_wake_v  peak_ma  wake_peak_ma  vddp_settle_ns

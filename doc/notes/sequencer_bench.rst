@@ -25,16 +25,20 @@ alternates between them, so a dout that does not move fails.
 
 The model's parameters are stimuli of the bench, not figures of the macro.
 
-===================  =======
-parameter            value
-===================  =======
-ACCESS_SCALE_NS      2.0
-ACCESS_VT_V          0.45
-ACCESS_ALPHA         1.3
-CLAMP_DROP_V         0.45
-CLAMP_LOG_SLOPE_V    0.05
-LOSS_VDDA_V          0.3
-===================  =======
+======================================================  =======
+parameter                                               value
+======================================================  =======
+``*_VT_V`` of every stage                               0.45
+``*_ALPHA`` of every stage                              1.3
+CLK_WLEN_SCALE_NS                                       0.5
+WLEN_SAE_SCALE_NS                                       1.0
+SAE_OUT1_SCALE_NS, SAE_OUT0_SCALE_NS                    0.25
+OUT_DOUT1_SCALE_NS, OUT_DOUT0_SCALE_NS                  0.25
+CLAMP_DROP_V                                            0.45
+CLAMP_LOG_SLOPE_V                                       0.05
+LOSS_VDDA_V                                             0.3
+VDDP_SETTLE_NS                                          10, and 50 in the second, slow-rail model
+======================================================  =======
 
 At vdd = 1.8 V they give an access of about 2.4 ns. The sequencer's checks hold for any access
 shorter than a clock. The loss cases lower vdd in 5 mV steps and expect the loss from the model's
@@ -69,6 +73,10 @@ retention below the loss level     vdd lowered until vdda is 20 mV below        
                                                                                    stored word
 reset after the loss, rewrite      reset with sleep low, then all 16 words         ``data_lost`` held through the reset and every
                                    written and read                                write but the last, cleared after it
+slow periphery rail                a second model beside the first, with           ``vddp_late`` of the first model stays 0 at
+                                   ``VDDP_SETTLE_NS`` of 50 ns, more than the two  every edge; the second raises it at the edge at
+                                   clocks from ``periph_on`` to ``ready``, driven  which ``ready`` rises and clears it at the next
+                                   by the same stimulus                            wake that settles in time
 reset in every state (16)          retention, wake edges 0 and 1, active, entry    retention at the assertion and while held, two
                                    edges 0 to 2 and the count after a turnaround   edges of the synchronizer, then retention
                                    at entry edge 0, each with sleep high and low   (sleep high) or the wake sequence (sleep low)
@@ -103,15 +111,15 @@ The figures come from the RTL and the real-number model in Icarus 13.0.
 ==========================================================  ======  ========  ==============
 run                                                         checks  failures  reset_unknowns
 ==========================================================  ======  ========  ==============
-``signoff sim signoff/basram.toml logic --corner tt``       3586    0         0
-the same in a copy with ``tests/faults/wake_count.patch``   3607    265       0
+logic bench of the clean-clone sign-off of 16b0c82          5398    0         0
+the planted fault ``wake_count`` of the same sign-off       5418    913       0
 ==========================================================  ======  ========  ==============
 
-Both runs used ``--out build/signoff/logic`` in their own copy of the project. In the first run
-the bench held retention at vdd = 0.755 V (vdda 0.319 V) and saw the loss at vdd = 0.730 V (vdda
-0.296 V). With the planted fault, ready rises one edge late. The bench counts 256 failures,
-among them the first read after wake captured at edge 5 instead of 4, and the reset test's
-directed walk counts 9. The row of the bench is missed, as it must be, and the reset row is met.
+In the first run the bench held retention at vdd = 0.755 V (vdda 0.319 V) and saw the loss at
+vdd = 0.730 V (vdda 0.296 V). With the planted fault, ready rises one edge late. Both benches
+count failures, among them the first read after wake captured late and the slow rail's
+``vddp_late`` not raised where the bench expects it, and the reset test's directed walk counts 9.
+The row of the bench is missed, as it must be, and the reset row is met.
 
 Not covered
 -----------

@@ -107,3 +107,45 @@ used, and the whole-macro decks keep ngspice's default truncation error and a TM
 The wake deck at tt, 1.5 V on the final circuit gave 4 clocks, no error and a peak current of 1.46
 and 1.48 mA with the two step controls, and the looser one saved only 2% of its CPU time (816 s
 against 801 s), so the wake and entry decks keep the default.
+
+Run order, the model benches and the planted faults
+---------------------------------------------------
+
+signoff starts the runs of the spec check in the order of the rows that need them, the locked
+rows first, six at once here. In the clean-clone run of 185dc17 the own rows ended the check
+with march and the two wpath runs nearly alone. The own rows were then ordered march first and the
+write path second, ahead of the short own runs (sense, the access samples, model_loss). In the
+clean-clone run of 1b1eeab march and wpath started at 60 minutes, and only march and one wpath
+run were left for the last 4 minutes of a 76-minute check (5,443 s before, 4,582 s after).
+
+The new model benches, measured in the same run with five others beside each: a model run took
+1.1 to 1.4 minutes and a model_loss sample 0.6 to 0.7 minutes. The faults took 794 s, all five at
+once. The longest was the clamp's gate on hold_snm, 13.2 minutes: its two hold samples at ff ran
+one after the other there, and under the fault each hold run swept eight loss rails of 256 pairs
+(4.3 of its 7.3 minutes). The hold bench's loss rail duplicated the one that the model_loss bench
+takes by the same definition on a finer grid, so the hold deck stopped after the butterflies on
+the retention rail and at 0.8 V (16b0c82). Before and after, at ss with two samples, every figure
+that the hold bench still prints agreed to the last printed digit:
+
+========  ============  ============  ==============  ===============  =========
+sample    vdda_ret_v    snm_m4s_mv    snm_0v8_m4s_mv  run (minutes)    deck
+========  ============  ============  ==============  ===============  =========
+1         0.944299      304.134       247.729         2.9              before
+1         0.944299      304.134       247.729         1.4              after
+2         0.945963      301.976       246.476         3.4              before
+2         0.945963      301.976       246.476         1.4              after
+========  ============  ============  ==============  ===============  =========
+
+The before rows are the spec check of 1b1eeab (with five other runs beside each), the after rows
+``signoff sim signoff/basram.toml hold --corner ss --samples 2`` with the two samples alone on the
+machine (schematic). Under the clamp-gate fault, the same command at ff in a patched copy printed
+33.89 mV of hold SNM for sample 2, as the fault run of 1b1eeab did, in 3.65 minutes for both
+samples.
+
+In the clean-clone run of 16b0c82 the hold runs took 0.9 to 1.3 minutes, the wake runs started
+10 minutes sooner, march and wpath at 53 minutes, and the spec check took 4,198 s. The faults
+took 370 s: the model rerun of the sense-stage fault took 1.4 to 2.5 run-minutes a corner, the
+model_loss rerun of the clamp fault 1.2 to 2.6 a corner for both samples, and the clamp fault's
+hold runs 3.1 and 5.4 minutes side by side. The whole ``.ci/run`` took 4,599 s.
+
+The pattern deck's 4,950 measures and the breakpoints that its input edges add were not changed.

@@ -36,10 +36,10 @@ and one write driver.
 
 ## Results
 
-Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 185dc17,
+Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 16b0c82,
 whose circuits, benches and configurations are those of this revision (table in
 `build/signoff/basram/spec/table.md`), six simulations at once on 8 cores. Both configurations
-ended SIGNOFF PASS, and the four planted faults were caught.
+ended SIGNOFF PASS, and the six planted faults were caught.
 "Extracted" means the drawn column slice, extracted with capacitance, inside the schematic
 netlists of the other blocks with their estimated wire loads. "Schematic" means schematic
 transistors only. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run,
@@ -58,7 +58,7 @@ worst of two runs.
 | standby current | 200 nA | 7.83 nA | tt, 1.8 V, 27 C | extracted | standby |
 | pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | extracted | pattern |
 | hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | schematic | hold |
-| model_access, real-number model against the extracted slice on read access | 15% | 1.07% (0.23% to 1.07%) | ss, 1.5 V, each corner at its own supply | model against extracted | model |
+| model_access, real-number model from its stage runs against the extracted slice on read access | 15% | 2.41% (1.14% to 2.41%) | tt, 1.8 V, each corner at its own supply | model against extracted | model |
 | logic_bench, failures of the sequencer's bench around the model | 0 | 0 of 3,586 checks | no corner | RTL and model in Icarus | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL and model in Icarus | logic |
 | flow_routing, detailed-route violations of the sequencer | 0 | 0, and 0 in the kit's DRC deck | slow and fast | routed layout | flow |
@@ -76,22 +76,27 @@ Own rows of the design, held in the same run:
 | register_margin, last register output to wl_en | at least 0.1 ns | 0.289 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
 | latch_split, sense latch nodes at sae | at least 40 mV | 358.0 mV | sf, 1.5 V, 0 C | extracted | access, 2 samples |
 | entry_write, word written at the entry edge | 0 errors | 0 | ss, 1.5 V, 0 C | extracted | entry |
+| model_wake_rail, the model's flag of a periphery rail not settled when ready rises | 0 | 0 (rail settles in 6.3 to 12.9 ns, ready rises 40 ns after periph_on) | every corner | model, with the rail from the schematic power switch and bit 0's blocks | model |
+| model_loss_rail, power switch at the model's data-loss supply against the loss rail | at most 20 mV | 3.6 mV | sf, sample 2 | schematic | model_loss, 2 samples |
+| model_loss_supply, supply below which the model loses the words in retention | at most 1.5 V | 0.894 V | ss, sample 2 | model, from schematic runs | model_loss, 2 samples |
 | decide, sae to the low latch node (slice configuration) | at most 400 ps | 227.7 ps | ss, 1.5 V, 0 C | extracted | colslice, from `signoff run signoff/basram_colslice.toml` on the same layout |
 
 Further figures printed by the same run:
 
-| figure | budget | worst figure | where | bench |
-|---|---|---|---|---|
-| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 18.8 mV | fs, 1.95 V | pattern |
-| peak supply current, through 1 ohm and 1 nH | | 8.99 mA | ff, 1.95 V | pattern |
-| charge per read, per write | | 7.29 pC, 7.43 pC | fs, 1.95 V | pattern |
-| peak supply current while the headers open | 5 mA | 2.76 mA | ff | wake |
-| peak supply current in the first two clocks after wake | 5 mA | 3.00 mA | ff | wake |
-| vddp within 2% of vdd after periph_on rises | 30 ns | 12.9 ns | ss | wake |
-| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.79 ns | ss, 1.5 V | access |
-| sae pulse | | 1.31 ns shortest | ff, 1.5 V | access |
-| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | hold |
-| data loss on vdda, m-4s hold SNM reaches 0 | | 0.457 V highest | sf | hold |
+| figure | budget | worst figure | where | netlist | bench |
+|---|---|---|---|---|---|
+| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 18.8 mV | fs, 1.95 V | extracted | pattern |
+| peak supply current, through 1 ohm and 1 nH | | 8.99 mA | ff, 1.95 V | extracted | pattern |
+| charge per read, per write | | 7.29 pC, 7.43 pC | fs, 1.95 V | extracted | pattern |
+| peak supply current while the headers open | 5 mA | 2.76 mA | ff | extracted | wake |
+| peak supply current in the first two clocks after wake | 5 mA | 3.00 mA | ff | extracted | wake |
+| vddp within 2% of vdd after periph_on rises | 30 ns | 12.9 ns | ss | extracted | wake |
+| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.79 ns | ss, 1.5 V | extracted | access |
+| sae pulse | | 1.31 ns shortest | ff, 1.5 V, sample 2 | extracted | access |
+| retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | schematic | hold |
+| loss rail on vdda, m-4s hold SNM reaches 0 | | 0.490 V highest | sf, sample 1 | schematic | model_loss |
+| model's access stages at the corner's supply, wl_en to sae | | 2.07 of 4.10 ns | ss, 1.5 V | model, fitted on the extracted slice and schematic ctrl and rowdec | model |
+| wl_en to the wordline against wl_en to sae | | 0.23 to 0.28 of it | every corner, 1.4 to 1.9 V | schematic ctrl and rowdec | model |
 
 The stretch rows (pattern at 1.4 V, hold SNM at 0.8 V) are printed and gate nothing. The
 crossings of the ranges (ff at 70 C and 1.5 V, ff at 0 C and 1.95 V, the skews at the other end
@@ -121,7 +126,7 @@ slice's own row.
 
 Other targets: `make layout` draws the slice and the array of 16 slices into `build/layout/`,
 `make bench BENCH=rsnm CORNER=ss` runs one bench at one corner, `make model CORNER=ss` fits the
-real-number model at one corner and checks it against the extracted slice, `make march`,
+real-number model at one corner, checks it against the extracted slice and runs the two data-loss samples, `make march`,
 `make sequencer` runs the sequencer's bench around the model and its reset test in Icarus,
 `make flow` takes the sequencer through the OpenROAD flow (about one CPU minute), the supply
 sweeps `make sweep-pattern`, `sweep-access`, `sweep-rsnm` and `sweep-wm` run down to 1.3 V,
@@ -213,12 +218,13 @@ after retention and a second wake.
 | wm | 256 cells, bitline lowered with the wordline on | wm_m4s_mv |
 | sense | 32 sense amplifiers and the weakest cell's split under mismatch | split_over_offset |
 | wpath | 256 cells written through ctrl, rowdec, driver and mux under mismatch | write_failures, bl_flip_worst_mv |
-| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V, rail swept down | snm_m4s_mv, snm_0v8_m4s_mv, loss_vdda_v |
+| hold | pswitch in retention with the array, 256 half-cell pairs on that rail and at 0.8 V | snm_m4s_mv, snm_0v8_m4s_mv, vdda_ret_v, clamp_drop_v |
 | standby | whole macro in retention, sequencer in d_cosim | idd_na |
 | wake | whole macro, sequencer in d_cosim, retention, wake and 16 reads | clocks, errors, peak_ma, wake_peak_ma |
 | entry | whole macro, sequencer in d_cosim, a write at the entry edge, retention and a second wake | errors, clocks |
 | colslice | the drawn slice alone, a 0 and a 1 written and read (configuration basram_colslice) | decide_ps, errors |
-| model | command: the access circuit at 1.4, 1.65 and 1.9 V and at the corner's supply, the power switch in retention with the array, one cell's butterflies down to 0.1 V, then the model in Icarus | access_error_pct, access_model_ns, access_extracted_ns, wake_clocks, clamp_drop_v, loss_vdda_v, loss_supply_v |
+| model | command: a control deck (ctrl and rowdec with the gates of 16 slices and 16 iobits on their outputs) and a read deck (the access circuit) at 1.4, 1.65 and 1.9 V, the power switch's wake from retention, the model in Icarus at the corner's supply, and the access deck at that supply | access_error_pct, access1_ and access0_ model_ns and extracted_ns, stage_*_ns, wlen_wl_*_ns, split_at_sae_*_mv, wake_clocks, vddp_late, vddp_settle_ns |
+| model_loss | command, 2 mismatch samples: 256 half-cell pairs on four rails around the loss rail, the power switch in retention with the array from 0.4 to 1.95 V, the model in Icarus lowering vdd in retention, and the switch again at the model's data-loss supply | loss_vdda_v, loss_vdda_nominal_v, loss_supply_v, loss_rail_error_mv |
 | logic | command: the sequencer's bench around the model and its reset test, in Icarus | failures, reset_unknowns, checks |
 | flow | command: the sequencer through the OpenROAD flow on sky130hd, the kit's DRC deck on its GDS, and a timing session per corner | violations, setup and hold slack at the slow and fast corners |
 
@@ -231,62 +237,72 @@ slice (pattern, march, access, sense, wpath, standby, wake, entry) simulate its 
 
 The whole sign-off is dominated by the 22 whole-macro runs (15 pattern, march, 5 wake and entry),
 each a single-thread ngspice transient of some 3,400 kit devices with the extracted slices. The
-table gives the run-minutes of each bench in the clean-clone run of `.ci/run` behind the results
-above, six simulations at once on 8 cores, summed by `python3 scripts/run_minutes.py` from the
-times of each run's deck and log. A run-minute is wall time of one single-thread run, so it
-includes the slowing from the runs beside it.
+table gives the run-minutes of each bench in the clean-clone run of `.ci/run` of 16b0c82 behind
+the results above, six simulations at once on 8 cores, summed by `python3 scripts/run_minutes.py`
+from the times of each run's deck and log. A run-minute is wall time of one single-thread run, so
+it includes the slowing from the runs beside it. The command benches are timed from their header
+file to their log, since `scripts/run_minutes.py` reads only the decks' runs.
 
 | bench | runs | run-minutes |
 |---|---|---|
-| pattern | 15 | 278.6 |
-| wake | 5 | 66.5 |
-| hold | 10 | 37.6 |
-| wpath | 2 | 29.4 |
-| sense | 10 | 19.3 |
-| march | 1 | 18.4 |
-| rsnm | 10 | 15.2 |
-| model (command, five corners) | 5 | 11.9 |
-| access | 15 | 7.4 |
-| entry | 1 | 6.5 |
-| wm | 10 | 2.5 |
-| standby | 1 | 2.5 |
-| flow (command) | 1 | 1.4 |
+| pattern | 15 | 233.0 |
+| wake | 5 | 57.7 |
+| wpath | 2 | 27.8 |
+| sense | 10 | 17.2 |
+| march | 1 | 17.1 |
+| rsnm | 10 | 12.8 |
+| hold | 10 | 10.0 |
+| model (command, five corners) | 5 | 7.7 |
+| model_loss (command, five corners, 2 samples) | 10 | 6.4 |
+| access | 15 | 6.0 |
+| entry | 1 | 6.0 |
+| wm | 10 | 1.9 |
+| standby | 1 | 1.9 |
+| flow (command) | 1 | 1.2 |
 | logic (command) | 1 | under 0.1 |
-| all | 87 | 497.2 |
+| all | 97 | 406.7 |
 
-The command benches are timed from their header file to their log, since
-`scripts/run_minutes.py` reads only the decks' runs.
+| run | 185dc17 | 1b1eeab | 16b0c82 |
+|---|---|---|---|
+| spec check of `signoff/basram.toml`, six simulations at once, nothing else on the machine | 5,443 s | 4,582 s | 4,198 s (70 min) |
+| run-minutes of the spec check, summed | 497 | 439 | 407 |
+| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) |
+| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute |
+| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) |
+| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes |
 
-| run | figure |
-|---|---|
-| spec check of `signoff/basram.toml`, six simulations at once, nothing else on the machine | 91 min (5,443 s) |
-| run-minutes of the spec check, summed | 497 |
-| planted faults of `signoff/basram.toml` (pull-up length on write_margin at five corners, clamp gate on hold_snm at ff, wake count on logic_bench) | 576 s of wall time |
-| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute |
-| `.ci/run`, whole, wall time and CPU time of every process it started | 6,056 s, 521 CPU minutes |
+The faults of `signoff/basram.toml` are the bitcell's pull-up length on write_margin (wm at five
+corners, 2 samples), the clamp's gate on hold_snm (hold at ff, 2 samples), the wake count on
+logic_bench, the sense stage timed from the clock on model_access (model at five corners, 1.4 to
+2.5 run-minutes a corner) and the clamp's gate on model_loss_supply (model_loss at five corners,
+2 samples, 1.2 to 2.6 run-minutes a corner).
 
-The drawn slice made every run that holds it slower than in the first cut (a pattern run took
-11 to 14 minutes with six at once then, and 17 to 20 minutes now), because the extracted slices
-add some 3,000 coupling capacitors and the rails' well diodes. Moving the entry case out of the
-wake bench (wake now runs 25 clocks, entry 17 at one corner) and aiming the planted bitcell fault
-at the write-margin bench instead of rsnm saved about 25 run-minutes against the first cut's
-arrangement. A looser step control (trtol=15 and TMAX 1 ns) cut a pattern run by 30%, but on the
-final circuit it read one word wrong at tt, 1.5 V through an integration artifact that the default
-step control does not show, and it saved only 2% of a wake run, so it is not used (design notes,
-Whole-macro simulation time). The 15 pattern runs that the specification's rows name (five corners
-at 1.4, 1.5 and 1.95 V) cost 279 run-minutes with six at once. A run alone took 14 of the 25
-minutes that it took with six at once in the first cut (design notes, Whole-macro simulation time),
-so the pattern runs alone still come to about 155 CPU minutes, and with the five wake runs one
-whole sign-off stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (497
-run-minutes in the spec check), which is on the open list.
+From 185dc17 to 1b1eeab the own rows were ordered so that march and the two wpath runs start
+ahead of the short own runs, and the model bench was rebuilt and joined by model_loss; the spec
+check ended 14 minutes sooner. In that run the clamp-gate fault took 13 minutes, two hold runs at
+ff one after the other, each sweeping eight loss rails of 256 pairs. Since the model_loss bench
+now takes the loss rail by the same definition, the hold bench stopped sweeping it in 16b0c82: its
+printed figures are unchanged, a hold run takes about 1 instead of 2.5 to 3.4 minutes, the wake
+runs start 10 minutes sooner, and the faults take 6 minutes. The 15 pattern runs that the
+specification's rows name (five corners at 1.4, 1.5 and 1.95 V) still cost 233 run-minutes with
+six at once. A run alone took 14 of the 25 minutes that it took with six at once in the first cut
+(design notes, Whole-macro simulation time), so the pattern runs alone still come to about 155
+CPU minutes, and with the five wake runs one whole sign-off stays above the 200 CPU minutes that
+fit CI's limit on a 2-core machine (430 CPU minutes in the whole `.ci/run`), which is on the open
+list. The looser step control that was tried (trtol=15, TMAX 1 ns) read one word wrong at tt,
+1.5 V through an integration artifact, so every whole-macro deck keeps the default (design notes,
+Whole-macro simulation time). The deck-side causes of rejected timepoints and the pattern deck's
+4,950 measures were not changed in this revision.
 
 ## Open items
 
 `signoff/pending` lists what is not met, with its best figure and the attempts made: the CI time,
-which stays above the 200 CPU minutes that fit CI's limit on a 2-core machine, and the write
-path's bitline at one crossing (51.2 mV at ff, 70 C, 1.95 V with res and cap high, against the
-own 50 mV budget, with every cell written), and the decoder copy with a3 tied low, whose
-checkerboard passes only by the deck's own count because signoff voids the run. Design notes, one for each failure met along the way,
+which stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (the 8-core wall
+time of 77 minutes is within the 85 minutes set for this revision), the write path's bitline at
+one crossing (51.2 mV at ff, 70 C, 1.95 V with res and cap high, against the own 50 mV budget,
+with every cell written), the decoder copy with a3 tied low, whose checkerboard passes only by the
+deck's own count because signoff voids the run, and the macro's layout, since only the column
+slice and the slice array are drawn. Design notes, one for each failure met along the way,
 are in `doc/notes/`, the review of the plan and of the first cut, with the run that covers each
 finding, is in `doc/design_review.rst`, and the reference manual of the macro is
 `doc/datasheet.rst`.
