@@ -146,6 +146,7 @@ In the clean-clone run of 16b0c82 the hold runs took 0.9 to 1.3 minutes, the wak
 10 minutes sooner, march and wpath at 53 minutes, and the spec check took 4,198 s. The faults
 took 370 s: the model rerun of the sense-stage fault took 1.4 to 2.5 run-minutes a corner, the
 model_loss rerun of the clamp fault 1.2 to 2.6 a corner for both samples, and the clamp fault's
-hold runs 3.1 and 5.4 minutes side by side. The whole ``.ci/run`` took 4,599 s.
+hold runs 3.1 and 5.4 minutes side by side. The whole ``.ci/run`` took 4,599 s. A repeat on
+cdfefdf, the same circuits, took 4,942 s (spec check 4,462 s, faults 450 s).
 
 The pattern deck's 4,950 measures and the breakpoints that its input edges add were not changed.

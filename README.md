@@ -271,6 +271,10 @@ file to their log, since `scripts/run_minutes.py` reads only the decks' runs.
 | `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) |
 | `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes |
 
+A repeat of the clean-clone `.ci/run` on cdfefdf, the commit that filled these tables, on the same
+circuits, took 4,942 s (spec check 4,462 s, faults 450 s, 460 CPU minutes) and also ended SIGNOFF
+PASS for both configurations, so the wall time moved by about 7% between two runs.
+
 The faults of `signoff/basram.toml` are the bitcell's pull-up length on write_margin (wm at five
 corners, 2 samples), the clamp's gate on hold_snm (hold at ff, 2 samples), the wake count on
 logic_bench, the sense stage timed from the clock on model_access (model at five corners, 1.4 to
