@@ -137,8 +137,9 @@ sample    vdda_ret_v    snm_m4s_mv    snm_0v8_m4s_mv  run (minutes)    deck
 ========  ============  ============  ==============  ===============  =========
 
 The before rows are the spec check of 1b1eeab (with five other runs beside each), the after rows
-``signoff sim signoff/basram.toml hold --corner ss --samples 2`` with the two samples alone on the
-machine (schematic). Under the clamp-gate fault, the same command at ff in a patched copy printed
+``signoff sim signoff/basram.toml hold --corner ss --samples 2``, its two samples side by side and
+beside the two hold runs of the fault check below, nothing else on the machine (schematic). Under
+the clamp-gate fault, the same command at ff in a patched copy printed
 33.89 mV of hold SNM for sample 2, as the fault run of 1b1eeab did, in 3.65 minutes for both
 samples.
 

@@ -286,7 +286,7 @@ ahead of the short own runs, and the model bench was rebuilt and joined by model
 check ended 14 minutes sooner. In that run the clamp-gate fault took 13 minutes, two hold runs at
 ff one after the other, each sweeping eight loss rails of 256 pairs. Since the model_loss bench
 now takes the loss rail by the same definition, the hold bench stopped sweeping it in 16b0c82: its
-printed figures are unchanged, a hold run takes about 1 instead of 2.5 to 3.4 minutes, the wake
+printed figures are unchanged, a hold run takes about 1 instead of 2.3 to 3.4 minutes, the wake
 runs start 10 minutes sooner, and the faults take 6 minutes. The 15 pattern runs that the
 specification's rows name (five corners at 1.4, 1.5 and 1.95 V) still cost 233 run-minutes with
 six at once. A run alone took 14 of the 25 minutes that it took with six at once in the first cut
