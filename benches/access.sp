@@ -113,7 +113,7 @@ xldkf vddp dclk vddp vddp sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.8 as=1.8 pd=
 .control
 save clk supply vdd vddp vsupply#branch dout sae wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 save xs.bl0 xs.blb0 xs.bl1 xs.blb1 xs.xsa.st xs.xsa.sc xs.xr2c1.q xs.xr5c0.q xs.xr2c0.q xs.xr5c1.q
-save xctrl.acc xctrl.acc_n xctrl.we_q xctrl.we_n xctrl.a0_q xctrl.a0_n ra1 ra2 ra3
+save xctrl.acc xctrl.acc_n xctrl.we_q xctrl.we_n xctrl.a0_q xctrl.a0_n xctrl.wr0 xctrl.wr1 ra1 ra2 ra3
 run
 meas tran vsup find v(supply) at=1n
 let half = vsup/2
@@ -179,7 +179,7 @@ meas tran wlx7 max v(wl7) from=1n to=120n
 meas tran vddp_low min v(vddp) from=1n to=120n
 meas tran isupply min i(vsupply) from=1n to=120n
 
-* register outputs settled ahead of wl_en, at every access edge
+* register outputs and the write column decode settled ahead of wl_en, at every access edge
 * a failed measure keeps its last value, so each one starts from -1 and is checked
 let reg_margin = 1
 let edges = 0
@@ -194,7 +194,7 @@ foreach edge 21n 41n 61n 81n 101n
     echo "Error: no wl_en pulse after the edge at $edge"
   else
     let tlast = -1
-    foreach node xctrl.acc xctrl.acc_n xctrl.we_q xctrl.we_n xctrl.a0_q xctrl.a0_n ra1 ra2 ra3
+    foreach node xctrl.acc xctrl.acc_n xctrl.we_q xctrl.we_n xctrl.a0_q xctrl.a0_n xctrl.wr0 xctrl.wr1 ra1 ra2 ra3
       meas tran level_edge find v($node) at=$&tclk
       meas tran level_fall find v($node) at=$&tfall
       if (level_edge - half)*(level_fall - half) lt 0

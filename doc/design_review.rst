@@ -78,16 +78,20 @@ list in ``signoff/pending``.
        simulated.
      - moderate
      - A 50 mV budget on the bitline at the flip, fs, 70 C, 1.5 V. Driver and mux widened, and
-       wen raised ahead of the wordline, from the decoder replica since the slice was drawn.
+       wen raised ahead of the wordline, from the decoder replica since the slice was drawn. The
+       write select drivers were doubled, so the mux gates are near the full supply when the
+       wordline opens the cell at ff, 70 C, 1.95 V too.
      - wpath, 256 cells under mismatch written through the real ctrl, rowdec, driver and the
-       extracted slice.
+       extracted slice; every crossing of the ranges (design notes, Crossings).
    * - R9
      - The checkerboard can't see an address line or a data lane, since every bit of a word is
        equal and words w, w^4 and w^8 hold the same data.
      - moderate
      - An own bench with a distinct word at every address, each bit at both polarities.
      - march at tt. ``make fault-a3`` runs a copy of the decoder with a3 tied low, which reads
-       123 wrong bits in march and none in the checkerboard (design notes, Planted copies).
+       123 wrong bits in march and none in the checkerboard, both figures given by ``signoff sim``
+       since the decks take the highest wordline for their timing measures (design notes, Planted
+       copies).
    * - R10
      - The kit's skew names are the reverse of its library comment.
      - moderate

@@ -101,17 +101,25 @@ def deck(kind):
     lines += ["", "* macro and its 20 fF output loads", f"xmac {pins} ready iso_n periph_on array_on vdd 0 basram"]
     lines += [f"cdout{bit} dout{bit} 0 20f" for bit in range(BITS)]
 
+    # the highest of the eight wordlines: the timing measures take the row that rises, so a decoder
+    # that selects a wrong row still gives every figure and is judged by the data it reads
+    highest = "v(xmac.wl0)"
+    for row in range(1, WORDS // 2):
+        highest = f"max({highest}, v(xmac.wl{row}))"
+    lines += ["", "* the highest wordline, read by the measures only", f"bwlany wl_any 0 v={highest}"]
+
     stop = edge(cycles) + 1.0
     saved = [f"v(dout{bit})" for bit in range(BITS)] + ["v(supply)", "v(clk)", "v(xmac.sae)", "i(vsupply)"]
-    saved += [f"v(xmac.wl{row})" for row in range(WORDS // 2)] + ["v(xmac.vdda)"]
+    saved += [f"v(xmac.wl{row})" for row in range(WORDS // 2)] + ["v(wl_any)", "v(xmac.vdda)"]
     saved += [f"v(xmac.xs{bit}.{line})" for bit in range(BITS) for line in ("bl0", "blb0", "bl1", "blb1")]
     lines += ["", ".save " + " ".join(saved), f".tran 0.05n {stop:.1f}n 0 0.5n", "", ".control", "run", "meas tran supply_level find v(supply) at=1n", "let half = supply_level / 2",
               "let errors = 0", "let split_min = 10", "let bl_peak = 0", "let bl_over = -10"]
 
     # bitlines at wordline rise against the cells' own rail, every column of a read and the
-    # half-selected column of a write; the supply rings through its 1 nH, so vdda is the reference
+    # half-selected column of a write; the supply rings through its 1 nH, so vdda is the reference.
+    # Only the addressed row rises in a working macro, so the highest wordline is that row.
     for number, (cycle, (operation, word, _)) in enumerate(step for step in enumerate(steps) if step[1][0] != "idle"):
-        lines.append(f"meas tran twl{number} when v(xmac.wl{word >> 1})=$&half rise=1 td={edge(cycle):.2f}n")
+        lines.append(f"meas tran twl{number} when v(wl_any)=$&half rise=1 td={edge(cycle):.2f}n")
         lines.append(f"meas tran rail{number} find v(xmac.vdda) at=$&twl{number}")
         columns = (0, 1) if operation == "read" else (1 - (word & 1),)
         for bit in range(BITS):

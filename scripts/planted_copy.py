@@ -87,14 +87,17 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             list(pool.map(lambda bench: simulate(copy, bench, arguments.corner, arguments.vdd), arguments.bench))
 
-    # a run that signoff gives no figure for is still judged on the deck's own printed lines,
-    # because a planted bug can void a measure that the expected figure does not use
+    # a run that signoff gives no figure for fails the target: the expected figures must be ones
+    # that signoff accepts, not only lines that the deck printed
+    failed = 0
     for bench in arguments.bench:
-        print(f"{bench}, signoff sim: {verdict(copy, bench, arguments.corner)}")
+        said = verdict(copy, bench, arguments.corner)
+        held = said == "figures given"
+        print(f"{bench}, signoff sim: {said}{'' if held else ', FAIL'}")
+        failed += not held
 
     # expectations
     found = {bench: figures(copy, bench) for bench in arguments.bench}
-    failed = 0
     for bench, name, sign, bound in expectations:
         if name not in found.get(bench, {}):
             print(f"{bench}.{name}: no figure, FAIL")

@@ -46,6 +46,11 @@ xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends basram_ctrl_inv_wn6_wp12
 
+.subckt basram_ctrl_inv_wn12_wp24 a y vddp vss
+xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends basram_ctrl_inv_wn12_wp24
+
 .subckt basram_ctrl_inv_l0p43 a y vddp vss
 xp y a vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.43 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,6 +74,13 @@ xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 xna y a n1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 .ends basram_ctrl_nand2_wn2p4_wp1p5
+
+.subckt basram_ctrl_nand2_wn4p8_wp3 a b y vddp vss
+xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb y b vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+.ends basram_ctrl_nand2_wn4p8_wp3
 
 .subckt basram_ctrl_nand2_wn1_wp1 a b y vddp vss
 xpa y a vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,6 +106,13 @@ xna y a n1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps
 xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends basram_ctrl_nand3
+
+.subckt basram_ctrl_nor2_wn0p84_wp2p4 a b y vddp vss
+xpa n1 a vddp vddp sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpb y b n1 vddp sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends basram_ctrl_nor2_wn0p84_wp2p4
 
 .subckt basram_ctrl_nor2 a b y vddp vss
 xpa n1 a vddp vddp sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -197,12 +216,15 @@ xwe2 wle_p wle_b vddp vss basram_ctrl_inv_wn0p5_wp1 $ drives the 1.5/3 um wl_en 
 xwe3 wle_b wl_en vddp vss basram_ctrl_inv_wn1p5_wp3 $ rowdec enable gate, selects, two chains
 
 * write selects, column decoded from the registers ahead of wl_en to keep their load light
-xwr0 we_n a0_q wr0 vddp vss basram_ctrl_nor2
-xwr1 we_n a0_n wr1 vddp vss basram_ctrl_nor2
-xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2_wn2p4_wp1p5 $ drives the 6/12 um select inverter
-xws0b ws0_n wsel0 vddp vss basram_ctrl_inv_wn6_wp12 $ 32 mux gates of 6 um and the wire, about 400 fF
-xws1 wl_en wr1 ws1_n vddp vss basram_ctrl_nand2_wn2p4_wp1p5 $ same
-xws1b ws1_n wsel1 vddp vss basram_ctrl_inv_wn6_wp12 $ as wsel0
+* the select carries the gates of 32 mux devices of 6 um and stalls near 1.5 V while they turn on
+* under the falling bitlines; with a 6/12 um inverter the wordline opened the cell on a mux gate
+* still at 1.8 V at ff, 70 C, 1.95 V, res and cap high, and the bitline stood at 51 mV at the flip
+xwr0 we_n a0_q wr0 vddp vss basram_ctrl_nor2_wn0p84_wp2p4 $ doubled, drives a 4.8/3 um select nand ahead of wl_en
+xwr1 we_n a0_n wr1 vddp vss basram_ctrl_nor2_wn0p84_wp2p4 $ same
+xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2_wn4p8_wp3 $ drives the 12/24 um select inverter
+xws0b ws0_n wsel0 vddp vss basram_ctrl_inv_wn12_wp24 $ 32 mux gates of 6 um and the wire, about 400 fF, up before the wordline opens the cell
+xws1 wl_en wr1 ws1_n vddp vss basram_ctrl_nand2_wn4p8_wp3 $ same
+xws1b ws1_n wsel1 vddp vss basram_ctrl_inv_wn12_wp24 $ as wsel0
 * wen is taken from the replica four stages ahead of rep_n, so the driver through the extracted
 * wire has the bitline low before the wordline rises. wsel still waits for wl_en, so an early or
 * glitching wen moves only the driver's own nodes.
@@ -210,7 +232,7 @@ xwe0 go_n rp5 wen_p vddp vss basram_ctrl_nor2 $ rp5 arrives last, so it takes th
 xwen wen_p we_q wen_n vddp vss basram_ctrl_nand2
 xwenb wen_n wen vddp vss basram_ctrl_inv_wn1p5_wp3 $ 16 slices and the wire across the macro
 
-* sense delay chain, six long stages, sae about 3.2 ns after clk in the access bench at ss, 1.5 V
+* sense delay chain, six long stages, sae about 3.3 ns after clk in the access bench at ss, 1.5 V
 xsd1 wl_en sd1 vddp vss basram_ctrl_inv_l0p43 $ long, the chain's delay places sae
 xsd2 sd1 sd2 vddp vss basram_ctrl_inv_l0p43 $ same
 xsd3 sd2 sd3 vddp vss basram_ctrl_inv_l0p43 $ same

@@ -168,8 +168,8 @@ eleven stages, and weak keepers hold the bitlines at vddp for the rest of the cy
 precharge gate moves near the next wordline (design notes, Self-timed read cycle). Precharge is
 also held on while `ready` is low, so the bitlines and the sense nodes are restored after
 power-up and wake. A write drives its bitline low before the wordline rises, because `wen` comes
-from the decoder replica and `wsel` waits for `wl_en` (design notes, Write path against a strong
-cell).
+from the decoder replica, and `wsel`, which waits for `wl_en`, is driven hard enough to be near
+the full supply when the wordline opens the cell (design notes, Write path against a strong cell).
 
 ## Layout
 
