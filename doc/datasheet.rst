@@ -28,7 +28,7 @@ model       the real-number model's equations with the parameters that the model
             at the corner
 ==========  ====================================================================================
 
-Most figures come from the clean-clone sign-off of 16b0c82 (``signoff run signoff/basram.toml``
+Most figures come from the clean-clone sign-off of 3f8ed54 (``signoff run signoff/basram.toml``
 and ``signoff run signoff/basram_colslice.toml`` in ``.ci/run``), which ended SIGNOFF PASS for
 both configurations. Figures from single runs give their command.
 
@@ -166,7 +166,8 @@ crossings of ``clk`` and of the input at the pins. ``make pin-timing SWEEP_JOBS=
 input change time of the pin timing bench (the access bench's circuit, extracted) at every corner
 at 1.5 V, 90 runs of ``signoff sim signoff/basram.toml pin_timing --corner CORNER --at vdd=1.5
 --at tin=TIN``, and records the last passing run of each search (design notes, Setup and hold at
-the pins).
+the pins). The table was run again on the circuits of 3f8ed54 (``make pin-timing SWEEP_JOBS=5``)
+and gave the same figures.
 
 =======  ========  ==========  =========
 corner   temp (C)  setup (ns)  hold (ns)
@@ -199,16 +200,16 @@ bench.
 =======  ==========  ========  =============  ===================  ============
 corner   temp (C)    vdd (V)   nominal (ns)   under mismatch (ns)  model (ns)
 =======  ==========  ========  =============  ===================  ============
-tt       27          1.5       3.34           3.37                 3.24
-ss       0           1.5       4.15           4.16                 4.10
-ff       70          1.5       2.70           2.74                 2.71
-sf       0           1.5       3.64           3.68                 3.60
-fs       70          1.5       3.26           3.25                 3.19
+tt       27          1.5       3.38           3.41                 3.30
+ss       0           1.5       4.17           4.19                 4.12
+ff       70          1.5       2.73           2.78                 2.72
+sf       0           1.5       3.69           3.71                 3.61
+fs       70          1.5       3.29           3.29                 3.22
 =======  ==========  ========  =============  ===================  ============
 
-The nominal and mismatch columns are from the access runs of the clean-clone sign-off of 16b0c82
-at 1.5 V (extracted). The specification's limit is 8 ns. Its row gives 4.15 ns at ss as the worst
-figure, and the mismatch samples give 4.16 ns. The model column is the slower read polarity of
+The nominal and mismatch columns are from the access runs of the clean-clone sign-off of 3f8ed54
+at 1.5 V (extracted). The specification's limit is 8 ns. Its row gives 4.17 ns at ss as the worst
+figure, and the mismatch samples give 4.19 ns. The model column is the slower read polarity of
 the model's stage sums with each corner's fitted parameters at 1.5 V, as
 ``scripts/datasheet_plots.py`` prints it from the same run (model).
 
@@ -219,17 +220,17 @@ fit points uses, and compares each read polarity of the model with it.
 corner   vdd (V)   read of 1, extracted  read of 0, extracted  error, worse
                    / model (ns)          / model (ns)          read
 =======  ========  ====================  ====================  ===============
-tt       1.8       2.171 / 2.223         2.255 / 2.265         2.41 %
-ss       1.5       4.062 / 4.024         4.148 / 4.101         1.14 %
-ff       1.95      1.707 / 1.746         1.721 / 1.757         2.30 %
-sf       1.5       3.586 / 3.588         3.645 / 3.597         1.31 %
-fs       1.5       3.167 / 3.118         3.262 / 3.188         2.26 %
+tt       1.8       2.205 / 2.257         2.248 / 2.299         2.34 %
+ss       1.5       4.101 / 4.069         4.171 / 4.121         1.19 %
+ff       1.95      1.714 / 1.722         1.764 / 1.788         1.36 %
+sf       1.5       3.616 / 3.584         3.690 / 3.614         2.07 %
+fs       1.5       3.201 / 3.161         3.293 / 3.217         2.32 %
 =======  ========  ====================  ====================  ===============
 
-Each row is the model run of the clean-clone sign-off of 16b0c82 at that corner (extracted slice
+Each row is the model run of the clean-clone sign-off of 3f8ed54 at that corner (extracted slice
 against the model). The specification's limit on the error is 15 %. The model's time is the sum
 of the read path's four stages, each fitted from its own deck, so a slip in one stage run shows
-as an error here: a stage timed from the wrong edge read 24.2 to 31.0 % in the planted fault of
+as an error here: a stage timed from the wrong edge read 23.1 to 30.9 % in the planted fault of
 the same sign-off.
 
 Access time against supply
@@ -244,33 +245,33 @@ right at every point.
 ==========  ========  ========  ========  ========  ========
 vdd (V)     tt (ns)   ss (ns)   ff (ns)   sf (ns)   fs (ns)
 ==========  ========  ========  ========  ========  ========
-1.30        4.99      6.78      3.80      6.27      4.60
-1.35        4.43      5.84      3.47      5.32      4.14
-1.40        3.97      5.14      3.18      4.63      3.82
-1.50        3.34      4.15      2.70      3.64      3.26
-1.60        2.85      3.46      2.41      3.03      2.83
-1.70        2.48      3.02      2.16      2.65      2.52
-1.80        2.25      2.63      1.97      2.34      2.29
-1.90        2.05      2.36      1.81      2.10      2.12
-1.95        1.96      2.26      1.72      2.01      2.02
+1.30        5.07      6.82      3.85      6.30      4.59
+1.35        4.47      5.87      3.50      5.36      4.18
+1.40        4.02      5.11      3.19      4.63      3.80
+1.50        3.38      4.17      2.73      3.69      3.29
+1.60        2.91      3.47      2.44      3.07      2.87
+1.70        2.56      3.02      2.19      2.68      2.53
+1.80        2.25      2.66      1.96      2.35      2.30
+1.90        2.07      2.39      1.83      2.11      2.12
+1.95        1.99      2.28      1.76      1.97      2.05
 ==========  ========  ========  ========  ========  ========
 
 .. image:: access_model.png
    :alt: clock to dout against supply, model curves with the extracted runs
 
 The curves are the model's access time, the slower read polarity of its stage sums, with each
-corner's parameters from the model runs of the clean-clone sign-off of 16b0c82 (model). The
+corner's parameters from the model runs of the clean-clone sign-off of 3f8ed54 (model). The
 crosses are the access runs of the same sign-off at 1.5 V and the squares the supply sweep above
 (both extracted). The shaded band is the operating range. From 1.4 to 1.95 V the model is within
-3.0 % of every sweep point, the largest difference being at tt, 1.5 and 1.95 V. Below 1.4 V it
-extrapolates the stage laws and stays within 4.3 %, the largest difference being at tt and sf,
-1.3 V.
+2.4 % of every sweep point except sf at 1.95 V, where the sweep reads 1.97 ns against the model's
+2.07 ns (5.3 %). Below 1.4 V it extrapolates the stage laws and stays within 5.9 %, the largest
+difference being at sf, 1.3 V.
 
 The three plots of this sheet are drawn by ``python3 scripts/datasheet_plots.py --spec
 build/signoff/basram/spec --access-sweep TABLE``, where TABLE holds the access sweep's table as
 ``make sweep-access`` writes it. The script reads the model and model_loss runs' parameters, the
 values table and the wake trace of tt that a sign-off run leaves in its spec folder, here those of
-the clean-clone run of 16b0c82.
+the clean-clone run of 3f8ed54, and the sweep of ``make sweep-access`` run on the same circuits.
 
 
 Supply current and energy
@@ -285,23 +286,24 @@ access in every cycle is the charge over 20 ns.
 =======  ========  =========  ==========  ==========  ===========  ===========  ==========
 corner   vdd (V)   read (pJ)  write (pJ)  read (mA)   write (mA)   peak (mA)    errors
 =======  ========  =========  ==========  ==========  ===========  ===========  ==========
-tt       1.5       7.39       7.39        0.246       0.246        3.70         0
-tt       1.95      13.26      13.31       0.340       0.341        7.57         0
-ss       1.5       7.29       7.34        0.243       0.245        3.17         0
-ss       1.95      13.06      13.18       0.335       0.338        6.47         0
-ff       1.5       7.71       7.62        0.257       0.254        4.37         0
-ff       1.95      13.90      13.83       0.356       0.355        8.99         0
-sf       1.5       6.94       6.91        0.231       0.230        3.31         0
-sf       1.95      12.52      12.51       0.321       0.321        6.95         0
-fs       1.5       8.02       8.18        0.267       0.273        3.82         0
-fs       1.95      14.22      14.48       0.365       0.371        8.01         0
+tt       1.5       7.42       7.50        0.247       0.250        3.75         0
+tt       1.95      13.31      13.51       0.341       0.346        7.58         0
+ss       1.5       7.32       7.48        0.244       0.249        3.04         0
+ss       1.95      13.13      13.33       0.337       0.342        6.43         0
+ff       1.5       7.75       7.76        0.258       0.259        4.85         0
+ff       1.95      14.01      13.97       0.359       0.358        9.46         0
+sf       1.5       6.96       7.00        0.232       0.233        3.16         0
+sf       1.95      12.56      12.78       0.322       0.328        7.11         0
+fs       1.5       8.07       8.31        0.269       0.277        4.55         0
+fs       1.95      14.30      14.69       0.367       0.377        8.02         0
 =======  ========  =========  ==========  ==========  ===========  ===========  ==========
 
 The figures are from ``charge_read_pc``, ``charge_write_pc`` and ``peak_ma`` of the pattern runs
-of the clean-clone sign-off of 16b0c82, one run for each row (extracted, the corner's temperature
+of the clean-clone sign-off of 3f8ed54, one run for each row (extracted, the corner's temperature
 and the row's supply). The peak is the highest supply current of the run through the bench's
 1 ohm and 1 nH. The same bench read every word right at every corner at 1.4 V in the same
-sign-off, and at 1.3 V in the supply sweep (``make sweep-pattern``, extracted).
+sign-off, and at 1.3 V in the supply sweep (``make sweep-pattern``, extracted, run on the circuits
+before the write select drivers were doubled in 3f8ed54).
 
 The sequencer and its clock tree are not included.
 
@@ -332,18 +334,18 @@ After a wake the ``dout`` latch holds no defined value until the first read land
 The wake bench starts the whole macro in retention with the sequencer co-simulated, wakes it and
 reads all 16 words. The entry bench writes a word at the edge that samples ``sleep`` high, holds
 retention for two clocks, wakes the macro again and reads the word back. The table gives the wake
-runs of the clean-clone sign-off of 16b0c82 (extracted), each corner at its own supply and
+runs of the clean-clone sign-off of 3f8ed54 (extracted), each corner at its own supply and
 temperature.
 
 =======  ======  ======  ==================  =================  ==================
 corner   clocks  errors  headers open (mA)   first two clocks   vddp settled (ns)
                                              (mA)
 =======  ======  ======  ==================  =================  ==================
-tt       4       0       2.35                2.35               6.8
-ss       4       0       1.41                1.41               12.9
-ff       4       0       2.76                3.00               6.3
-sf       4       0       1.28                1.37               10.7
-fs       4       0       1.56                1.56               10.7
+tt       4       0       2.35                2.35               6.9
+ss       4       0       1.41                1.41               12.8
+ff       4       0       2.76                2.99               6.4
+sf       4       0       1.29                1.42               10.7
+fs       4       0       1.56                1.56               10.8
 =======  ======  ======  ==================  =================  ==================
 
 ``clocks`` counts the rising edges from the wake edge to the edge that captures the first correct
@@ -362,7 +364,7 @@ sign-off. vdda rises from the clamp's 1.29 V to within 2 % of vdd 2.4 ns after t
 vddp rises to about 1.2 V through the trickle leg of its header within 3 ns, and the main leg then
 brings it to vdd. The largest current spike, 7.0 mA at 127 ns (read from the trace), comes with
 the first read after wake, as all 16 ``dout`` pins rise together. It lies between the pattern
-runs' peaks at tt, 1.5 V (3.70 mA) and 1.95 V (7.57 mA).
+runs' peaks at tt, 1.5 V (3.75 mA) and 1.95 V (7.58 mA).
 
 Standby current
 ~~~~~~~~~~~~~~~
@@ -376,17 +378,18 @@ build/signoff/ds_standby_CORNER``, and the tt rows at 0 and 70 C add ``--at temp
 =======  ========  ========  ==============  ==========  ==========
 corner   vdd (V)   temp (C)  standby (nA)    vdda (V)    vddp (V)
 =======  ========  ========  ==============  ==========  ==========
-tt       1.8       27        7.83            1.292       0.040
-tt       1.8       0         2.04            1.258       0.057
-tt       1.8       70        78.1            1.336       0.046
-ss       1.5       0         0.68            0.945       0.023
+tt       1.8       27        7.74            1.292       0.039
+tt       1.8       0         2.10            1.258       0.058
+tt       1.8       70        78.2            1.336       0.046
+ss       1.5       0         0.79            0.945       0.023
 ff       1.95      70        830             1.507       0.121
-sf       1.5       0         0.71            1.028       0.030
+sf       1.5       0         0.77            1.028       0.030
 fs       1.5       70        159             1.040       0.057
 =======  ========  ========  ==============  ==========  ==========
 
 The specification holds standby at typical, 1.8 V and 27 C, where its limit is 200 nA and the
-macro draws 7.83 nA (the same figure as the standby run of the clean-clone sign-off). At ff, 70 C,
+macro draws 7.74 nA (the same figure as the standby run of the clean-clone sign-off of 3f8ed54; the
+rows were run on that commit's circuits). At ff, 70 C,
 1.95 V the macro draws 830 nA, which is above that limit. The row is not held there, and the
 run's own check reports it as missed. Leakage rises about tenfold from 27 to 70 C at tt.
 
@@ -412,8 +415,8 @@ sf       1.5       1.026 to 1.027         0.473 to 0.474       239.8 to 242.6
 fs       1.5       1.039                  0.461                408.0 to 411.5
 =======  ========  =====================  ===================  ======================
 
-Two fixed-seed mismatch samples of the hold bench at each corner, clean-clone sign-off of 16b0c82
-(schematic). The specification's limit on hold SNM is 60 mV at ff.
+Two fixed-seed mismatch samples of the hold bench at each corner, clean-clone sign-off of 3f8ed54
+(schematic, the same figures as in 16b0c82, since the hold bench holds no part of ctrl). The specification's limit on hold SNM is 60 mV at ff.
 
 Data-loss supply
 ~~~~~~~~~~~~~~~~
@@ -436,7 +439,7 @@ sf       0.878             0.490             0.487                0.498
 fs       0.454             0.201             0.198                0.226
 =======  ================  ================  ===================  ==================
 
-Each row is the sample with the higher data-loss supply, from the model_loss runs of the clean-clone sign-off of 16b0c82.
+Each row is the sample with the higher data-loss supply, from the model_loss runs of the clean-clone sign-off of 3f8ed54.
 The data-loss supply is the model's (model, with the clamp law and loss rail fitted in the same
 run); the loss rail and the switch's rail are schematic runs under mismatch. The last column is
 the rail at which one pair drawn without mismatch falls to 60 mV of hold SNM (schematic), printed
@@ -455,10 +458,10 @@ Margins
 -------
 
 Bitcell margins under mismatch at 1.5 V, mean less 4 sigma over 256 cells, the worse of two
-fixed-seed samples, from the rsnm and wm runs of the clean-clone sign-off of 16b0c82 (schematic).
+fixed-seed samples, from the rsnm and wm runs of the clean-clone sign-off of 3f8ed54 (schematic).
 The read-disturb runs hold each read for 6 ns with the bitlines 115 to 127 mV above the rail.
-That is longer than the macro's wordline pulse (3.79 ns at most) and higher than any bitline that
-the pattern runs print (18.8 mV at most).
+That is longer than the macro's wordline pulse (3.82 ns at most) and higher than any bitline that
+the pattern runs print (26.8 mV at most).
 
 =======  ========  =============  ===================  ===========
 corner   temp (C)  read SNM (mV)  write margin (mV)    read flips
@@ -471,9 +474,9 @@ fs       70        223.2          270.2                0
 =======  ========  =============  ===================  ===========
 
 The specification's limits are 45 mV of read SNM and 150 mV of write margin. The sense amplifier
-saw a bitline split of at least 100.5 times its offset sigma and the sense latch a split of at
-least 358 mV, both under mismatch at every corner at 1.5 V (sense and access runs of the
-clean-clone sign-off of 16b0c82, extracted).
+saw a bitline split of at least 100.8 times its offset sigma and the sense latch a split of at
+least 354 mV, both under mismatch at every corner at 1.5 V (sense and access runs of the
+clean-clone sign-off of 3f8ed54, extracted).
 
 The supply sweep of the wm bench (``make sweep-wm``, two samples, schematic, design notes, Supply
 sweeps down to 1.3 V) gives the write margin against supply. It falls by about 65 mV for every
@@ -520,7 +523,7 @@ cell                   size (um)         area (um2)
 ``basram_slicearray``  118.72 x 65.53    7779.7
 =====================  ================  ===========
 
-The areas are from the colslice configuration of the clean-clone sign-off of 16b0c82
+The areas are from the colslice configuration of the clean-clone sign-off of 3f8ed54
 (``signoff run signoff/basram_colslice.toml``), which also passed DRC in the kit's KLayout deck
 and Magic's full rules on the slice and on the array cell with its 15 joints between slices, LVS
 against the schematics with 142 devices for the slice and 2272 for the array cell, and the slice's
@@ -577,39 +580,39 @@ corner, for example after a circuit change, with::
     signoff sim signoff/basram.toml model --corner CORNER --out build/signoff/model-CORNER
     signoff sim signoff/basram.toml model_loss --corner CORNER --samples 2 --out build/signoff/model-loss-CORNER
 
-or ``make model CORNER=CORNER``. A model run took 1.4 to 1.7 minutes and a model_loss
-sample 0.55 to 0.73 minutes in that clean-clone sign-off, each on one thread beside five other runs. The
+or ``make model CORNER=CORNER``. A model run took 1.2 minutes and a model_loss
+sample 0.5 to 0.7 minutes in that clean-clone sign-off, each on one thread beside five other runs. The
 retention parameters of a chip's simulation are those of the sample with the higher data-loss
 supply. The model is compiled with the sequencer's RTL (``iverilog -g2012 rtl/basram_seq.sv
 rtl/basram_model.sv`` and the chip's bench) and instantiated as follows, with the parameters of
 tt: the model run and the model_loss sample with the higher data-loss supply of the clean-clone
-sign-off of 16b0c82.
+sign-off of 3f8ed54.
 
 .. code-block:: systemverilog
 
    basram_model #(
-       .CLK_WLEN_SCALE_NS(0.316486),
-       .CLK_WLEN_VT_V(0.8665),
-       .CLK_WLEN_ALPHA(1.23519),
-       .WLEN_SAE_SCALE_NS(0.463905),
-       .WLEN_SAE_VT_V(1.052),
-       .WLEN_SAE_ALPHA(1.1028),
-       .SAE_OUT1_SCALE_NS(0.0787492),
-       .SAE_OUT1_VT_V(0.9935),
-       .SAE_OUT1_ALPHA(1.52279),
-       .SAE_OUT0_SCALE_NS(0.182286),
-       .SAE_OUT0_VT_V(0.545),
-       .SAE_OUT0_ALPHA(2.57823),
-       .OUT_DOUT1_SCALE_NS(0.120369),
-       .OUT_DOUT1_VT_V(0.9205),
-       .OUT_DOUT1_ALPHA(1.30445),
-       .OUT_DOUT0_SCALE_NS(0.123622),
-       .OUT_DOUT0_VT_V(1.2095),
-       .OUT_DOUT0_ALPHA(0.642427),
+       .CLK_WLEN_SCALE_NS(0.588381),
+       .CLK_WLEN_VT_V(0.486),
+       .CLK_WLEN_ALPHA(1.89159),
+       .WLEN_SAE_SCALE_NS(0.466095),
+       .WLEN_SAE_VT_V(1.057),
+       .WLEN_SAE_ALPHA(1.08928),
+       .SAE_OUT1_SCALE_NS(0.176213),
+       .SAE_OUT1_VT_V(0.595),
+       .SAE_OUT1_ALPHA(2.43002),
+       .SAE_OUT0_SCALE_NS(0.192137),
+       .SAE_OUT0_VT_V(0.5255),
+       .SAE_OUT0_ALPHA(2.63069),
+       .OUT_DOUT1_SCALE_NS(0.119934),
+       .OUT_DOUT1_VT_V(0.951),
+       .OUT_DOUT1_ALPHA(1.21983),
+       .OUT_DOUT0_SCALE_NS(0.189086),
+       .OUT_DOUT0_VT_V(0.767),
+       .OUT_DOUT0_ALPHA(1.39225),
        .CLAMP_DROP_V(0.412831),
        .CLAMP_LOG_SLOPE_V(0.161699),
        .LOSS_VDDA_V(0.334277),
-       .VDDP_SETTLE_NS(6.83056)
+       .VDDP_SETTLE_NS(6.88079)
    ) sram (
        .vdd(vdd), .clk(clk), .rst_n(rst_n), .sleep(sleep),
        .ce(ce), .we(we), .addr(addr), .din(din),
@@ -630,8 +633,8 @@ stage laws are fitted between 1.4 and 1.9 V and extrapolate outside that range.
 Open items
 ----------
 
-The clean-clone sign-off of 16b0c82 ended SIGNOFF PASS for both configurations. It met every
-row, among them the model's access at every corner (1.14 to 2.41 %), the model's loss rail
+The clean-clone sign-off of 3f8ed54 ended SIGNOFF PASS for both configurations. It met every
+row, among them the model's access at every corner (1.19 to 2.34 %), the model's loss rail
 (within 3.6 mV of the switch's rail), data-loss supply (0.89 V at most) and wake flag (0 at every
 corner), the sequencer's bench and reset test (0 failures and 0 unknown outputs) and the flow's
 (0 violations, worst slack 0.155 ns of hold at the fast corner), and it caught all six planted
@@ -641,11 +644,10 @@ faults. The following items bear on the use of the macro.
   switch are schematics with estimated wire loads, so there is no macro layout, abstract or area
   yet, and the model's control stages and the access figures hold those estimates.
 * Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
-* At ff, 70 C, 1.95 V with resistors and capacitors high, the write path's bitline at the flip
-  reads 51.2 mV against the design's own 50 mV budget. Every cell is written there.
 * The crossings of the supply and temperature ranges (the corners' processes at the other ends of
-  supply, temperature and the passives) held every limit on the final circuit except the write
-  path's bitline above (design notes, Crossings of the operating ranges).
+  supply, temperature and the passives) held every limit (design notes, Crossings of the operating
+  ranges). The write path's bitline at the flip is closest at ff, 70 C, 1.95 V with resistors and
+  capacitors high: 42.5 mV against the design's own 50 mV budget, every cell written.
 * Standby at ff, 70 C, 1.95 V is 830 nA, above the 200 nA that the specification holds at typical
   conditions only (Standby current above).
 * The data-loss supply is the model's. The power switch with the whole array, simulated at that

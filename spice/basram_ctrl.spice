@@ -216,9 +216,10 @@ xwe2 wle_p wle_b vddp vss basram_ctrl_inv_wn0p5_wp1 $ drives the 1.5/3 um wl_en 
 xwe3 wle_b wl_en vddp vss basram_ctrl_inv_wn1p5_wp3 $ rowdec enable gate, selects, two chains
 
 * write selects, column decoded from the registers ahead of wl_en to keep their load light
-* the select carries the gates of 32 mux devices of 6 um and stalls near 1.5 V while they turn on
-* under the falling bitlines; with a 6/12 um inverter the wordline opened the cell on a mux gate
-* still at 1.8 V at ff, 70 C, 1.95 V, res and cap high, and the bitline stood at 51 mV at the flip
+* the select carries the gates of 32 mux devices of 6 um and stalls while they turn on under the
+* falling bitlines; with a 2.4/1.5 um nand and a 6/12 um inverter the select stood at 1.52 V when
+* the wordline reached half supply at ff, 70 C, 1.95 V, res and cap high, and the bitline read
+* 51 mV at the flip; doubled, the select stands at 1.88 V and the bitline reads 42 mV
 xwr0 we_n a0_q wr0 vddp vss basram_ctrl_nor2_wn0p84_wp2p4 $ doubled, drives a 4.8/3 um select nand ahead of wl_en
 xwr1 we_n a0_n wr1 vddp vss basram_ctrl_nor2_wn0p84_wp2p4 $ same
 xws0 wl_en wr0 ws0_n vddp vss basram_ctrl_nand2_wn4p8_wp3 $ drives the 12/24 um select inverter

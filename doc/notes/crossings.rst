@@ -53,28 +53,35 @@ Results
 
 Worst value over the two samples where the bench has mismatch. The control block changed while
 the crossings were run (the stop latch moved from two to six stages past the sense chain, the
-precharge pulse from five to eleven stages, ``wen`` moved to the decoder replica, and ``pre_n`` is
-held low while ``ready`` is low). Every run in the table was made on the final circuit: the rsnm
-and wpath runs after the ``wen`` change, and the access, colslice, sense, wm, hold and pattern
-runs after the ``pre_n`` change, with the sense bench's 4.5 ns firing period
+precharge pulse from five to eleven stages, ``wen`` moved to the decoder replica, ``pre_n`` is
+held low while ``ready`` is low, and last the write select drivers and the write column decode
+NORs were doubled). Every run in the table was made on the final circuit. The benches that hold
+ctrl were run again after the last change, on 3f8ed54: access and sense
+(``CROSSINGS_JOBS=1 python3 scripts/crossings.py '*-access' '*-sense'``, 14 runs, 28.0 CPU
+minutes), wpath and the pattern at ``ff_cold_high`` (``CROSSINGS_JOBS=7 python3 scripts/crossings.py`` with the
+six wpath crossings other than ``ff_rc_high`` and ``ff_cold_high-pattern``, 7 runs, 102.1 CPU minutes; ``ff_rc_high``
+from ``signoff sim build/crossings/basram.toml wpath --corner ff_rc_high --at vdd=1.95 --samples 2
+-j 2``). The rsnm, wm, hold
+and colslice benches hold no part of ctrl, so their runs from before that change stand: rsnm and
+wm after the ``wen`` change, hold and colslice after the ``pre_n`` change
 (``CROSSINGS_JOBS=2 python3 scripts/crossings.py '*-pattern' '*-access' '*-colslice' '*-wm'
-'*-hold' '*-sense'``, 36 runs, 116.2 CPU minutes).
+'*-hold' '*-sense'``, 36 runs, 116.2 CPU minutes, of which the colslice, wm and hold runs stand).
 
 ================  ========  =================================================  ============
 crossing          bench     figures                                            limits
 ================  ========  =================================================  ============
-every crossing    access    tcq 1.67 to 4.15 ns, register margin 0.220 to      held
-                            0.419 ns, latch split 367 to 600 mV
+every crossing    access    tcq 1.69 to 4.17 ns, register margin 0.153 to      held
+                            0.299 ns, latch split 352 to 637 mV
 every crossing    colslice  decide 84.5 to 227.7 ps                            held
 every crossing    wm        write margin 256.3 to 758.8 mV                     held
 ``ff_cold_high``  pattern   0 errors, also at 1.4 V                            held
-``ss_cold``       sense     split over offset 152.5                            held
+``ss_cold``       sense     split over offset 151.6                            held
 ``ff_hot_low``    sense     157.7                                              held
-``ff_cold_high``  sense     187.0                                              held
+``ff_cold_high``  sense     187.3                                              held
 ``sf_hot``        sense     163.5                                              held
-``ff_rc_high``    sense     184.6                                              held
-``ss_rc_low``     sense     152.5                                              held
-``fs_cold``       sense     118.1                                              held
+``ff_rc_high``    sense     185.4                                              held
+``ss_rc_low``     sense     151.6                                              held
+``fs_cold``       sense     119.0                                              held
 ``ss_cold``       hold      hold SNM 302.0 mV, 246.5 mV at 0.8 V               held
 ``ss_rc_low``     hold      302.0 mV, 246.5 mV at 0.8 V                        held
 ``ff_hot_low``    hold      326.9 mV, 223.2 mV at 0.8 V                        held
@@ -84,13 +91,13 @@ every crossing    wm        write margin 256.3 to 758.8 mV                     h
 ``ff_rc_high``    hold      468.7 mV, 223.2 mV at 0.8 V                        held
 every crossing    rsnm      read SNM 104.3 to 233.6 mV, 0 flips                held
 every crossing    wpath     0 write failures                                   held
-``ss_cold``,      wpath     bitline at flip 22.4 mV                            held
+``ss_cold``,      wpath     bitline at flip 21.4 mV                            held
 ``ss_rc_low``
-``fs_cold``       wpath     26.3 mV                                            held
-``sf_hot``        wpath     37.1 mV                                            held
-``ff_hot_low``    wpath     39.8 mV                                            held
-``ff_cold_high``  wpath     43.9 mV                                            held
-``ff_rc_high``    wpath     51.2 mV                                            missed
+``fs_cold``       wpath     22.9 mV                                            held
+``sf_hot``        wpath     27.0 mV                                            held
+``ff_hot_low``    wpath     29.1 mV                                            held
+``ff_cold_high``  wpath     36.8 mV                                            held
+``ff_rc_high``    wpath     42.5 mV                                            held
 ================  ========  =================================================  ============
 
 The limits are those of the specification's table and the project's own rows: read SNM at
@@ -114,14 +121,14 @@ At ``fs_cold`` the sense bench printed no figure. Its offset sweep fired every a
 and ``out6``) left more than four firings undecided when the outputs were sampled, which the
 measurement refuses. With slow n devices and a cold junction the latch regenerates slowest from
 a small input. The bench now fires every 4.5 ns with a 2.2 ns pulse (design notes, Sense
-amplifier), and the crossing reads 118.1.
+amplifier), and the crossing reads 119.0 on the final circuit.
 
 On the earlier control block the write path's bitline stood at 140 to 240 mV at the flip at three
 crossings, because the driver reached the bitline after the wordline had risen and the cell
 flipped while its bitline was still falling. With ``wen`` taken from the decoder replica (note
-Write path against a strong cell) every crossing writes every cell, and the bitline at the flip
-reads 22 to 44 mV except at ``ff_rc_high`` (ff, 70 C, 1.95 V), where it reads 51.2 mV against the
-50 mV budget. Its waveforms show the same race in a smaller form: at the fast corner and high
-supply the bitline falls within 0.1 ns of ``wsel``, the wordline is already up, and the cell flips
-on the tail of that fall (the bitline reads 51 mV at the flip and 8 mV 0.25 ns later). That case
-is on the open list.
+Write path against a strong cell) every crossing wrote every cell, and the bitline at the flip
+read 22 to 44 mV except at ``ff_rc_high`` (ff, 70 C, 1.95 V), where it read 51.2 mV against the
+50 mV budget. There the write select was still near 1.5 V when the wordline opened the cell, so
+the cell's current pushed the bitline up through a mux not yet fully on, and the cell flipped on
+that bump. With the select drivers doubled the select stands at 1.88 V at that moment and the
+crossing reads 42.5 mV; the note Write path against a strong cell has the changes that were tried.

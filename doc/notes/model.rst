@@ -117,7 +117,7 @@ model bench of b738b40, schematic).
 Results
 -------
 
-Model benches of the clean-clone sign-off of 16b0c82. Access is the model against the extracted
+Model benches of the clean-clone sign-off of 3f8ed54. Access is the model against the extracted
 slice at the corner's supply (own supply of each corner, extracted slice, schematic rowdec, ctrl
 and iobit); the loss figures are the worse of the two mismatch samples (schematic).
 
@@ -135,49 +135,49 @@ and iobit); the loss figures are the worse of the two mismatch samples (schemati
      - vddp settles
    * - tt
      - 1.8 V
-     - 2.223 / 2.171
-     - 2.265 / 2.255
-     - 2.41 %
+     - 2.257 / 2.205
+     - 2.299 / 2.248
+     - 2.34 %
      - 0.686 V
      - 0.334 V
      - 0.331 V
-     - 6.83 ns
+     - 6.88 ns
    * - ss
      - 1.5 V
-     - 4.024 / 4.062
-     - 4.101 / 4.148
-     - 1.14 %
+     - 4.069 / 4.101
+     - 4.121 / 4.171
+     - 1.19 %
      - 0.894 V
      - 0.432 V
      - 0.429 V
-     - 12.85 ns
+     - 12.90 ns
    * - ff
      - 1.95 V
-     - 1.746 / 1.707
-     - 1.757 / 1.721
-     - 2.30 %
+     - 1.722 / 1.714
+     - 1.788 / 1.764
+     - 1.36 %
      - 0.601 V
      - 0.316 V
      - 0.312 V
      - 6.35 ns
    * - sf
      - 1.5 V
-     - 3.588 / 3.586
-     - 3.597 / 3.645
-     - 1.31 %
+     - 3.584 / 3.616
+     - 3.614 / 3.690
+     - 2.07 %
      - 0.878 V
      - 0.490 V
      - 0.487 V
-     - 10.66 ns
+     - 10.71 ns
    * - fs
      - 1.5 V
-     - 3.118 / 3.167
-     - 3.188 / 3.262
-     - 2.26 %
+     - 3.161 / 3.201
+     - 3.217 / 3.293
+     - 2.32 %
      - 0.454 V
      - 0.201 V
      - 0.198 V
-     - 10.70 ns
+     - 10.75 ns
 
 The bench prints the model's stage times at the corner's own supply beside the sum
 (``stage_*_ns``). In the same runs (model, in ns):
@@ -186,16 +186,16 @@ The bench prints the model's stage times at the corner's own supply beside the s
 corner   supply    clk to      ``wl_en``    ``sae`` to      ``sa_out`` to    ``sae`` to      ``sa_outb`` to
                    ``wl_en``   to ``sae``   ``sa_out``      rising dout      ``sa_outb``     falling dout
 =======  ========  ==========  ===========  ==============  ===============  ==============  ===============
-tt       1.8 V     0.620       1.150        0.197           0.256            0.183           0.312
-ss       1.5 V     1.041       2.068        0.444           0.471            0.403           0.589
-ff       1.95 V    0.488       0.921        0.128           0.209            0.125           0.223
-sf       1.5 V     0.859       1.951        0.360           0.418            0.330           0.457
-fs       1.5 V     0.878       1.561        0.315           0.364            0.289           0.461
+tt       1.8 V     0.632       1.160        0.202           0.264            0.183           0.325
+ss       1.5 V     1.065       2.081        0.444           0.479            0.406           0.570
+ff       1.95 V    0.497       0.920        0.130           0.175            0.119           0.253
+sf       1.5 V     0.863       1.960        0.361           0.400            0.325           0.465
+fs       1.5 V     0.895       1.571        0.323           0.372            0.283           0.468
 =======  ========  ==========  ===========  ==============  ===============  ==============  ===============
 
 At ss, 1.5 V the chain from ``wl_en`` to ``sae`` is half the access time and the clock stage a
-quarter. ``wl_en`` to the wordline took 0.23 to 0.28 of the time from ``wl_en`` to ``sae`` at
-every corner and fit supply (for example 0.671 against 2.628 ns at ss, 1.4 V, control deck,
+quarter. ``wl_en`` to the wordline took 0.24 to 0.28 of the time from ``wl_en`` to ``sae`` at
+every corner and fit supply (for example 0.702 against 2.647 ns at ss, 1.4 V, control deck,
 schematic), so the decoder finishes well inside the sense chain's delay. The bitline split at
 ``sae`` on the read deck was 1.21 to 1.36 V at 1.4 V and grows with the supply (extracted slice),
 so the cell has discharged its bitline nearly to ground when the amplifier fires.
@@ -205,9 +205,8 @@ Planted faults
 
 ``tests/faults/sense_stage_trigger.patch`` times the stage from ``wl_en`` to ``sae`` from the
 rising clock, a measure line copied from the clock stage above it, so the clock stage is counted
-twice. In the clean-clone sign-off of 16b0c82 it failed model_access at every corner, with errors
-of 24.2 % (sf) to 31.0 % (tt), and its reruns of the model bench took 1.4 to 2.5 run-minutes a
-corner.
+twice. In the clean-clone sign-off of 3f8ed54 it failed model_access at every corner, with errors
+of 23.1 % to 30.9 % (tt) (16b0c82: 24.2 to 31.0 %).
 
 ``tests/faults/clamp_gate.patch`` puts the clamp's gate on its source, so the clamp never conducts
 as a diode. It fails hold_snm at ff and, through the model's data-loss supply, model_loss_supply.

@@ -47,6 +47,9 @@ Run: ``make pin-timing SWEEP_JOBS=1`` at 1.5 V, 90 runs, on the drawn slice extr
 capacitance and the schematics of rowdec, ctrl, iobit and pswitch. Every search ended between a
 passing and a failing run, and the target exited 0. Setup and hold are in ns at the pins. The
 change times are those of the last passing runs after the edge, on the setup and the hold side.
+After the write select drivers and the write column decode NORs were doubled (3f8ed54), ``make
+pin-timing SWEEP_JOBS=5`` was run again on those circuits and gave the same table to the last
+digit, every search again ending between a passing and a failing run.
 
 ======  ========  ==========  =========  ==================  ==================
 corner  temp (C)  setup (ns)  hold (ns)  change times (ns)   resolution (ns)

@@ -37,8 +37,9 @@ march     march.errors    above 0   123     figures given
 pattern   pattern.errors  0         0       figures given
 ========  ==============  ========  ======  ==========================
 
-The target exited 0 (run on the working tree after c2fbd91, with the wordline measures below; 15
-minutes of wall time for the two runs side by side). The target fails when ``signoff sim`` gives
+The target exited 0, first on c2fbd91's circuits with the wordline measures below, and again on
+the circuits of 3f8ed54 with the same figures (about 15 minutes of wall time for the two runs side
+by side). The target fails when ``signoff sim`` gives
 no figure for a run, so both counts are figures that signoff accepts.
 
 Both decks measure the bitline levels at the instant the wordline of each access rises. They

@@ -150,4 +150,10 @@ model_loss rerun of the clamp fault 1.2 to 2.6 a corner for both samples, and th
 hold runs 3.1 and 5.4 minutes side by side. The whole ``.ci/run`` took 4,599 s. A repeat on
 cdfefdf, the same circuits, took 4,942 s (spec check 4,462 s, faults 450 s).
 
-The pattern deck's 4,950 measures and the breakpoints that its input edges add were not changed.
+The clean-clone run of 3f8ed54 (write select drivers doubled in ctrl, and the whole-macro decks'
+bitline measures timed on the highest wordline through a behavioural source that only the
+measures read) took 4,371 s: spec check 3,988 s with 375 run-minutes (pattern 227.8, wake 51.5),
+faults 354 s, 397 CPU minutes. For its first 40 minutes one more single-thread simulation ran beside
+it at the lowest priority.
+
+The pattern deck keeps its 4,950 measures and the breakpoints that its input edges add.

@@ -39,12 +39,13 @@ supply (V)  tt  ss  ff  sf  fs
 1.35        0   0   0   0   0
 ==========  ==  ==  ==  ==  ==
 
-No bit is read wrong at 1.3 or 1.35 V at any corner.
+No bit is read wrong at 1.3 or 1.35 V at any corner. These ten runs were made on the circuits
+before 3f8ed54 doubled the write select drivers, and were not repeated on it.
 
 Read path, access
 -----------------
 
-Run ``make sweep-access SWEEP_JOBS=1``, bench access with ``--samples 0`` (nominal devices).
+Run ``make sweep-access``, bench access with ``--samples 0`` (nominal devices).
 The drawn slice is extracted with capacitance, and rowdec, ctrl, iobit and pswitch are
 schematic. Figures: clock
 to dout at the pin (``access.tcq_ns``, ns, limit 8 ns) and the bench's own count of wrong reads
@@ -54,19 +55,21 @@ order.
 ==========  ========  ========  ========  ========  ========
 supply (V)  tt        ss        ff        sf        fs
 ==========  ========  ========  ========  ========  ========
-1.30        4.99 / 0  6.78 / 0  3.80 / 0  6.27 / 0  4.60 / 0
-1.35        4.43 / 0  5.84 / 0  3.47 / 0  5.32 / 0  4.14 / 0
-1.40        3.97 / 0  5.14 / 0  3.18 / 0  4.63 / 0  3.82 / 0
-1.50        3.34 / 0  4.15 / 0  2.70 / 0  3.64 / 0  3.26 / 0
-1.60        2.85 / 0  3.46 / 0  2.41 / 0  3.03 / 0  2.83 / 0
-1.70        2.48 / 0  3.02 / 0  2.16 / 0  2.65 / 0  2.52 / 0
-1.80        2.25 / 0  2.63 / 0  1.97 / 0  2.34 / 0  2.29 / 0
-1.90        2.05 / 0  2.36 / 0  1.81 / 0  2.10 / 0  2.12 / 0
-1.95        1.96 / 0  2.26 / 0  1.72 / 0  2.01 / 0  2.02 / 0
+1.30        5.07 / 0  6.82 / 0  3.85 / 0  6.30 / 0  4.59 / 0
+1.35        4.47 / 0  5.87 / 0  3.50 / 0  5.36 / 0  4.18 / 0
+1.40        4.02 / 0  5.11 / 0  3.19 / 0  4.63 / 0  3.80 / 0
+1.50        3.38 / 0  4.17 / 0  2.73 / 0  3.69 / 0  3.29 / 0
+1.60        2.91 / 0  3.47 / 0  2.44 / 0  3.07 / 0  2.87 / 0
+1.70        2.56 / 0  3.02 / 0  2.19 / 0  2.68 / 0  2.53 / 0
+1.80        2.25 / 0  2.66 / 0  1.96 / 0  2.35 / 0  2.30 / 0
+1.90        2.07 / 0  2.39 / 0  1.83 / 0  2.11 / 0  2.12 / 0
+1.95        1.99 / 0  2.28 / 0  1.76 / 0  1.97 / 0  2.05 / 0
 ==========  ========  ========  ========  ========  ========
 
 The access time stays within the 8 ns limit at every point, and ss at 1.3 V is the slowest with
-6.78 ns. Every read and every stored cell is right.
+6.82 ns. Every read and every stored cell is right. This table was run on the circuits of
+3f8ed54 (write select drivers doubled, ``make sweep-access SWEEP_JOBS=3``); before that change ss
+at 1.3 V read 6.78 ns.
 
 Bitcell, read SNM and read flips
 --------------------------------

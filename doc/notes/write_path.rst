@@ -84,4 +84,82 @@ own nodes, never a bitline. The same run then gave 23.0 mV and a write time of 0
 With the extracted slice under mismatch (``--samples 2``) the worst of 256 cells flipped with its bitline at 30.1 and
 30.5 mV, and every cell was written within 0.59 ns. At the crossings of the ranges the figure reads
 22 to 44 mV, and 51.2 mV at ff, 70 C, 1.95 V with res and cap high (note Crossings). The clean-clone
-sign-off run gave 30.7 and 31.6 mV.
+sign-off run of 16b0c82 gave 30.7 and 31.6 mV. The select drivers were then doubled (next section).
+
+Bitline at the flip at the fast crossing
+----------------------------------------
+
+At ``ff_rc_high`` (ff, 70 C, 1.95 V, res and cap high) the bitline read 51.16 and 50.85 mV at the
+flip in the two samples, against the 50 mV budget (rerun of c2fbd91's circuit,
+``python3 scripts/crossings.py 'ff_rc_high-wpath'``). Without mismatch the same circuit gave
+42.19 mV. The waveforms of its worst cell (``wpath.txt`` of that run, plotted around the flip)
+show the bitline down to about 35 mV some 90 ps before the flip, then rising again to 42 mV as
+the wordline opens the cell, and settling near 10 mV once the cell has flipped. The select
+(``wsel``) stalls near 1.5 V while the gates of its 32 mux devices of 6 um take their charge under
+the falling bitlines, so the cell's current flows through a mux that is not yet fully on, and the
+cell flips at the top of that bump.
+
+Each change of ctrl below was run with ``signoff sim build/crossings/basram.toml wpath --corner
+ff_rc_high --at vdd=1.95`` (no mismatch unless stated), with the access bench at ss without
+mismatch (``twl``, the wordline at half supply after clk) and, where it was taken, the access
+bench's register margin with two mismatch samples:
+
+==================================================  =============  ===============  ==========================
+change                                              bitline at     wordline at ss   register margin
+                                                    flip (mV)
+==================================================  =============  ===============  ==========================
+none: 2.4/1.5 um NAND and 6/12 um inverter on       42.19; 50.85   1.63 ns          met, registers against
+each select, opened by ``wl_en``                    and 51.16 with                  ``wl_en``
+                                                    mismatch
+selects from a second NOR of ``rep_n`` and          41.39          1.64 ns          not run
+``go_n``, wordline path unloaded
+selects from ``wle_p``, two stages ahead of         36.5; 40.2     1.80 ns          0.088 ns at fs, missed
+``wl_en``, on its minimum NOR                       and 41.1 with                   (``wr0``, ``wr1`` against
+                                                    mismatch                        ``wle_p``)
+the same with the ``wle_p`` NOR doubled             38.02          1.70 ns          0.0999 ns at
+                                                                                    ``ff_cold_high``, missed
+select drivers doubled (4.8/3 um NAND, 12/24 um     34.45          1.66 ns          see below
+inverter), opened by ``wl_en``
+the same with the ``wr0`` and ``wr1`` NORs          41.54 and      1.66 ns          0.153 ns and more, met
+doubled (kept)                                      42.46 with
+                                                    mismatch
+==================================================  =============  ===============  ==========================
+
+The access bench at ``ff_rc_high`` without mismatch, on copies of the deck that wrote the nodes
+out, gives the select and the wordline at a write edge (after clk crosses half the supply):
+
+==================================================  ================  ==============  ==================
+change                                              select 50%, 90%   wordline (ps)   select when the
+                                                    (ps)                              wordline is at half
+==================================================  ================  ==============  ==================
+none                                                639, 788          722             1.52 V
+selects from ``wle_p`` on its minimum NOR           628 to 632,       793 to 796      1.79 to 1.80 V
+                                                    776 to 781
+the same with the ``wle_p`` NOR doubled             590 to 591,       755 to 758      1.79 V
+                                                    738 to 740
+select drivers doubled                              619 to 625,       744 to 749      1.88 V
+                                                    701 to 708
+the same with ``wr0``, ``wr1`` doubled (kept)       615 to 623,       740 to 749      1.88 V
+                                                    698 to 707
+==================================================  ================  ==============  ==================
+
+What moves the figure is how far the select has risen when the wordline opens the cell. Opening
+the selects from ``wle_p`` got there by delaying the wordline: the two select NAND gates on the
+minimum NOR slowed ``wl_en`` by 74 ps at ``ff_rc_high`` and 0.17 ns at ss (access 4.31 ns at ss
+against 4.15 ns), and it left the write column decode only 0.088 ns ahead of ``wle_p`` at fs;
+with that NOR doubled the decode margin fell to 0.0999 ns at ``ff_cold_high``. A second NOR that
+left the wordline path alone opened the select only 11 to 21 ps sooner (it carries the same two
+NAND gates; its own rise was not written out) and hardly moved the figure. Doubling the select
+drivers instead halves the select's rise from 150 to about 85 ps (50 to 90%), so it stands at
+1.88 V when the wordline reaches half supply, while the wordline moves by about 25 ps and the
+access time at ss by 0.02 ns. Its NAND gates load ``wr0`` and ``wr1`` twice as much, so those NOR
+gates were doubled too (note Register outputs against the decoder replica). Under mismatch the
+kept circuit reads about 1.4 mV above the selects on the minimum ``wle_p`` NOR, which were not
+kept because they cost 0.15 ns of access time and most of the decode margin.
+
+With the kept circuit the worst cell at ``ff_rc_high`` flipped with its bitline at 41.54 and
+42.46 mV (``signoff sim build/crossings/basram.toml wpath --corner ff_rc_high --at vdd=1.95
+--samples 2 -j 2``), and its waveform shows the select at its plateau near 1.75 V and the same
+bump, smaller, at the flip. At fs, 70 C, 1.5 V, the corner of the own row, ``signoff sim
+signoff/basram.toml wpath --corner fs --samples 2`` gave 27.60 and 27.66 mV with every cell
+written. The crossing table (note Crossings) has the other crossings on this circuit.

@@ -36,7 +36,7 @@ and one write driver.
 
 ## Results
 
-Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 16b0c82,
+Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 3f8ed54,
 whose circuits, benches and configurations are those of this revision (table in
 `build/signoff/basram/spec/table.md`), six simulations at once on 8 cores. Both configurations
 ended SIGNOFF PASS, and the six planted faults were caught.
@@ -49,17 +49,17 @@ worst of two runs.
 |---|---|---|---|---|---|
 | pattern_typical, errors | 0 | 0 | tt, 1.5 V | extracted | pattern |
 | pattern, errors | 0 | 0 at all ten points | every corner, 1.5 and 1.95 V | extracted | pattern |
-| read access, clk to dout | 8 ns | 4.15 ns | ss, 1.5 V, 0 C | extracted | access |
+| read access, clk to dout | 8 ns | 4.17 ns | ss, 1.5 V, 0 C | extracted | access |
 | read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | schematic | rsnm, 2 samples |
 | read flips | 0 | 0, with a 6 ns read and the bitlines 115 to 127 mV above the rail | every corner | schematic | rsnm |
 | write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | schematic | wm, 2 samples |
 | hold SNM on the retention rail, m-4s | 60 mV | 468.7 mV | ff, 1.95 V, 70 C | schematic | hold, 2 samples |
 | wake to first correct read | 6 clocks | 4 clocks, 0 errors | every corner | extracted | wake |
-| standby current | 200 nA | 7.83 nA | tt, 1.8 V, 27 C | extracted | standby |
+| standby current | 200 nA | 7.74 nA | tt, 1.8 V, 27 C | extracted | standby |
 | pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | extracted | pattern |
 | hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | schematic | hold |
-| model_access, real-number model from its stage runs against the extracted slice on read access | 15% | 2.41% (1.14% to 2.41%) | tt, 1.8 V, each corner at its own supply | model against extracted | model |
-| logic_bench, failures of the sequencer's bench around the model | 0 | 0 of 3,586 checks | no corner | RTL and model in Icarus | logic |
+| model_access, real-number model from its stage runs against the extracted slice on read access | 15% | 2.34% (1.19% to 2.34%) | tt, 1.8 V, each corner at its own supply | model against extracted | model |
+| logic_bench, failures of the sequencer's bench around the model | 0 | 0 of 5,398 checks | no corner | RTL and model in Icarus | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL and model in Icarus | logic |
 | flow_routing, detailed-route violations of the sequencer | 0 | 0, and 0 in the kit's DRC deck | slow and fast | routed layout | flow |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 4.216 ns, 0.707 ns | ss_n40C_1v44, 5% derate | routed layout | flow |
@@ -70,13 +70,13 @@ Own rows of the design, held in the same run:
 | row | bound | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
 | march, errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | extracted | march |
-| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 100.5 (offset sigma 9.0 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
+| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 100.8 (offset sigma 9.0 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
 | write_path_failures | 0 | 0 | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
-| write_path_bitline, bitline at the flip | 50 mV | 31.6 mV | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
-| register_margin, last register output to wl_en | at least 0.1 ns | 0.289 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
-| latch_split, sense latch nodes at sae | at least 40 mV | 358.0 mV | sf, 1.5 V, 0 C | extracted | access, 2 samples |
+| write_path_bitline, bitline at the flip | 50 mV | 27.7 mV | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
+| register_margin, last register output or write column decode to wl_en | at least 0.1 ns | 0.191 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
+| latch_split, sense latch nodes at sae | at least 40 mV | 354.7 mV | ss, 1.5 V, 0 C | extracted | access, 2 samples |
 | entry_write, word written at the entry edge | 0 errors | 0 | ss, 1.5 V, 0 C | extracted | entry |
-| model_wake_rail, the model's flag of a periphery rail not settled when ready rises | 0 | 0 (rail settles in 6.3 to 12.9 ns, ready rises 40 ns after periph_on) | every corner | model, with the rail from the schematic power switch and bit 0's blocks | model |
+| model_wake_rail, the model's flag of a periphery rail not settled when ready rises | 0 | 0 (rail settles in 6.4 to 12.9 ns, ready rises 40 ns after periph_on) | every corner | model, with the rail from the schematic power switch and bit 0's blocks | model |
 | model_loss_rail, power switch at the model's data-loss supply against the loss rail | at most 20 mV | 3.6 mV | sf, sample 2 | schematic | model_loss, 2 samples |
 | model_loss_supply, supply below which the model loses the words in retention | at most 1.5 V | 0.894 V | ss, sample 2 | model, from schematic runs | model_loss, 2 samples |
 | decide, sae to the low latch node (slice configuration) | at most 400 ps | 227.7 ps | ss, 1.5 V, 0 C | extracted | colslice, from `signoff run signoff/basram_colslice.toml` on the same layout |
@@ -85,18 +85,18 @@ Further figures printed by the same run:
 
 | figure | budget | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
-| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 18.8 mV | fs, 1.95 V | extracted | pattern |
-| peak supply current, through 1 ohm and 1 nH | | 8.99 mA | ff, 1.95 V | extracted | pattern |
-| charge per read, per write | | 7.29 pC, 7.43 pC | fs, 1.95 V | extracted | pattern |
+| highest read or half-selected bitline over vdda at wordline rise | below the rsnm lift of 75 mV | 26.8 mV | fs, 1.5 V | extracted | pattern |
+| peak supply current, through 1 ohm and 1 nH | | 9.46 mA | ff, 1.95 V | extracted | pattern |
+| charge per read, per write | | 7.33 pC, 7.53 pC | fs, 1.95 V | extracted | pattern |
 | peak supply current while the headers open | 5 mA | 2.76 mA | ff | extracted | wake |
-| peak supply current in the first two clocks after wake | 5 mA | 3.00 mA | ff | extracted | wake |
-| vddp within 2% of vdd after periph_on rises | 30 ns | 12.9 ns | ss | extracted | wake |
-| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.79 ns | ss, 1.5 V | extracted | access |
-| sae pulse | | 1.31 ns shortest | ff, 1.5 V, sample 2 | extracted | access |
+| peak supply current in the first two clocks after wake | 5 mA | 2.99 mA | ff | extracted | wake |
+| vddp within 2% of vdd after periph_on rises | 30 ns | 12.8 ns | ss | extracted | wake |
+| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.82 ns | ss, 1.5 V | extracted | access |
+| sae pulse | | 1.32 ns shortest | ff, 1.5 V, sample 2 | extracted | access |
 | retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | schematic | hold |
 | loss rail on vdda, m-4s hold SNM reaches 0 | | 0.490 V highest | sf, sample 1 | schematic | model_loss |
-| model's access stages at the corner's supply, wl_en to sae | | 2.07 of 4.10 ns | ss, 1.5 V | model, fitted on the extracted slice and schematic ctrl and rowdec | model |
-| wl_en to the wordline against wl_en to sae | | 0.23 to 0.28 of it | every corner, 1.4 to 1.9 V | schematic ctrl and rowdec | model |
+| model's access stages at the corner's supply, wl_en to sae | | 2.08 of 4.12 ns | ss, 1.5 V | model, fitted on the extracted slice and schematic ctrl and rowdec | model |
+| wl_en to the wordline against wl_en to sae | | 0.24 to 0.28 of it | every corner, 1.4 to 1.9 V | schematic ctrl and rowdec | model |
 
 The stretch rows (pattern at 1.4 V, hold SNM at 0.8 V) are printed and gate nothing. The
 crossings of the ranges (ff at 70 C and 1.5 V, ff at 0 C and 1.95 V, the skews at the other end
@@ -237,43 +237,51 @@ slice (pattern, march, access, sense, wpath, standby, wake, entry) simulate its 
 
 The whole sign-off is dominated by the 22 whole-macro runs (15 pattern, march, 5 wake and entry),
 each a single-thread ngspice transient of some 3,400 kit devices with the extracted slices. The
-table gives the run-minutes of each bench in the clean-clone run of `.ci/run` of 16b0c82 behind
+table gives the run-minutes of each bench in the clean-clone run of `.ci/run` of 3f8ed54 behind
 the results above, six simulations at once on 8 cores, summed by `python3 scripts/run_minutes.py`
 from the times of each run's deck and log. A run-minute is wall time of one single-thread run, so
 it includes the slowing from the runs beside it. The command benches are timed from their header
-file to their log, since `scripts/run_minutes.py` reads only the decks' runs.
+file to their log, since `scripts/run_minutes.py` reads only the decks' runs. For its first 40
+minutes one more single-thread simulation ran beside that `.ci/run` at the lowest priority (the
+access and sense benches at the crossings of the ranges, 28 CPU minutes), so seven of the eight
+cores were busy.
 
 | bench | runs | run-minutes |
 |---|---|---|
-| pattern | 15 | 233.0 |
-| wake | 5 | 57.7 |
-| wpath | 2 | 27.8 |
-| sense | 10 | 17.2 |
-| march | 1 | 17.1 |
-| rsnm | 10 | 12.8 |
-| hold | 10 | 10.0 |
-| model (command, five corners) | 5 | 7.7 |
-| model_loss (command, five corners, 2 samples) | 10 | 6.4 |
-| access | 15 | 6.0 |
-| entry | 1 | 6.0 |
-| wm | 10 | 1.9 |
-| standby | 1 | 1.9 |
-| flow (command) | 1 | 1.2 |
+| pattern | 15 | 227.8 |
+| wake | 5 | 51.5 |
+| march | 1 | 15.3 |
+| sense | 10 | 14.6 |
+| wpath | 2 | 14.3 |
+| rsnm | 10 | 13.3 |
+| hold | 10 | 10.5 |
+| model_loss (command, five corners, 2 samples) | 10 | 6.2 |
+| model (command, five corners) | 5 | 6.0 |
+| access | 15 | 5.6 |
+| entry | 1 | 5.4 |
+| wm | 10 | 2.0 |
+| standby | 1 | 1.7 |
+| flow (command) | 1 | 1.0 |
 | logic (command) | 1 | under 0.1 |
-| all | 97 | 406.7 |
+| all | 97 | 375.1 |
 
-| run | 185dc17 | 1b1eeab | 16b0c82 |
-|---|---|---|---|
-| spec check of `signoff/basram.toml`, six simulations at once, nothing else on the machine | 5,443 s | 4,582 s | 4,198 s (70 min) |
-| run-minutes of the spec check, summed | 497 | 439 | 407 |
-| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) |
-| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute |
-| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) |
-| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes |
+| run | 185dc17 | 1b1eeab | 16b0c82 | 3f8ed54 |
+|---|---|---|---|---|
+| spec check of `signoff/basram.toml`, six simulations at once | 5,443 s | 4,582 s | 4,198 s (70 min) | 3,988 s (66 min) |
+| run-minutes of the spec check, summed | 497 | 439 | 407 | 375 |
+| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) | 354 s (5 faults) |
+| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute | under 1 minute |
+| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) | 4,371 s (73 min) |
+| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes | 397 CPU minutes |
 
-A repeat of the clean-clone `.ci/run` on cdfefdf, the commit that filled these tables, on the same
-circuits, took 4,942 s (spec check 4,462 s, faults 450 s, 460 CPU minutes) and also ended SIGNOFF
-PASS for both configurations, so the wall time moved by about 7% between two runs.
+The runs of 185dc17 to 16b0c82 had nothing else on the machine. A repeat of the clean-clone
+`.ci/run` on cdfefdf, on the circuits of 16b0c82, took 4,942 s (spec check 4,462 s, faults 450 s,
+460 CPU minutes) and also ended SIGNOFF PASS for both configurations, so the wall time moved by
+about 7% between two runs of the same circuits. 3f8ed54 changed the write select drivers and the
+column decode NORs in ctrl and the wordline instant of the whole-macro decks' bitline measures
+(a behavioural source that only the measures read); its run-minutes are 8% below
+16b0c82's, about the spread between two runs of the same circuits, and no integration setting
+changed.
 
 The faults of `signoff/basram.toml` are the bitcell's pull-up length on write_margin (wm at five
 corners, 2 samples), the clamp's gate on hold_snm (hold at ff, 2 samples), the wake count on
@@ -289,24 +297,22 @@ now takes the loss rail by the same definition, the hold bench stopped sweeping 
 printed figures are unchanged, a hold run takes about 1 instead of 2.3 to 3.4 minutes, the wake
 runs start 10 minutes sooner, and the faults take 6 minutes. The 15 pattern runs that the
 specification's rows name (five corners at 1.4, 1.5 and 1.95 V) still cost 233 run-minutes with
-six at once. A run alone took 14 of the 25 minutes that it took with six at once in the first cut
+six at once (228 in the run of 3f8ed54). A run alone took 14 of the 25 minutes that it took with six at once in the first cut
 (design notes, Whole-macro simulation time), so the pattern runs alone still come to about 155
 CPU minutes, and with the five wake runs one whole sign-off stays above the 200 CPU minutes that
-fit CI's limit on a 2-core machine (430 CPU minutes in the whole `.ci/run`), which is on the open
-list. The looser step control that was tried (trtol=15, TMAX 1 ns) read one word wrong at tt,
+fit CI's limit on a 2-core machine (397 CPU minutes in the whole `.ci/run` of 3f8ed54), which is
+on the open list. The looser step control that was tried (trtol=15, TMAX 1 ns) read one word wrong at tt,
 1.5 V through an integration artifact, so every whole-macro deck keeps the default (design notes,
-Whole-macro simulation time). The deck-side causes of rejected timepoints and the pattern deck's
-4,950 measures were not changed in this revision.
+Whole-macro simulation time). The deck-side causes of rejected timepoints were not changed, and
+the pattern deck keeps its 4,950 measures; only the instant that its bitline measures take is now
+the highest wordline's rise in place of the addressed row's.
 
 ## Open items
 
 `signoff/pending` lists what is not met, with its best figure and the attempts made: the CI time,
 which stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (the 8-core wall
-time of 77 minutes is within the 85 minutes set for this revision), the write path's bitline at
-one crossing (51.2 mV at ff, 70 C, 1.95 V with res and cap high, against the own 50 mV budget,
-with every cell written), the decoder copy with a3 tied low, whose checkerboard passes only by the
-deck's own count because signoff voids the run, and the macro's layout, since only the column
-slice and the slice array are drawn. Design notes, one for each failure met along the way,
+time of 73 minutes is within the 85 minutes set for this revision), and the
+macro's layout, since only the column slice and the slice array are drawn. Design notes, one for each failure met along the way,
 are in `doc/notes/`, the review of the plan and of the first cut, with the run that covers each
 finding, is in `doc/design_review.rst`, and the reference manual of the macro is
 `doc/datasheet.rst`.
