@@ -100,7 +100,7 @@ the falling bitlines, so the cell's current flows through a mux that is not yet 
 cell flips at the top of that bump.
 
 Each change of ctrl below was run with ``signoff sim build/crossings/basram.toml wpath --corner
-ff_rc_high --at vdd=1.95`` (no mismatch unless stated), with the access bench at ss without
+ff_rc_high --at vdd=1.95`` (no mismatch unless stated; ctrl and rowdec schematic, slice extracted), with the access bench at ss without
 mismatch (``twl``, the wordline at half supply after clk) and, where it was taken, the access
 bench's register margin with two mismatch samples:
 
