@@ -233,7 +233,7 @@ xwe0 go_n rp5 wen_p vddp vss basram_ctrl_nor2 $ rp5 arrives last, so it takes th
 xwen wen_p we_q wen_n vddp vss basram_ctrl_nand2
 xwenb wen_n wen vddp vss basram_ctrl_inv_wn1p5_wp3 $ 16 slices and the wire across the macro
 
-* sense delay chain, six long stages, sae about 3.3 ns after clk in the access bench at ss, 1.5 V
+* sense delay chain, six long stages, sae about 3.2 ns after clk in the access bench at ss, 1.5 V
 xsd1 wl_en sd1 vddp vss basram_ctrl_inv_l0p43 $ long, the chain's delay places sae
 xsd2 sd1 sd2 vddp vss basram_ctrl_inv_l0p43 $ same
 xsd3 sd2 sd3 vddp vss basram_ctrl_inv_l0p43 $ same

@@ -60,6 +60,7 @@ The own row register_margin (at least 0.1 ns, two mismatch samples at every corn
 time from the last of the register outputs and ``wr0``, ``wr1`` to ``wl_en`` at half supply.
 ``wr0`` and ``wr1`` were added to the measure when the write select NAND gates were doubled
 (note Write path against a strong cell), and their NOR gates were doubled with them (0.84/2.4 um)
-for the larger load. ``signoff sim ... access --samples 2`` then gave 0.227 ns at tt, 0.299 at ss,
-0.191 at ff, 0.240 at sf, 0.225 at fs, and 0.153 ns at the ``ff_cold_high`` crossing (ff, 0 C,
-1.95 V), the tightest case.
+for the larger load. ``signoff sim signoff/basram.toml access --corner CORNER --samples 2`` on
+those circuits (ctrl and rowdec schematic, slice extracted) then gave 0.227 ns at tt, 0.299 at ss,
+0.191 at ff, 0.240 at sf, 0.225 at fs, the same figures as the clean-clone sign-off of 3f8ed54,
+and 0.153 ns at the ``ff_cold_high`` crossing (ff, 0 C, 1.95 V), the tightest case.

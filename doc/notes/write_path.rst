@@ -157,6 +157,16 @@ gates were doubled too (note Register outputs against the decoder replica). Unde
 kept circuit reads about 1.4 mV above the selects on the minimum ``wle_p`` NOR, which were not
 kept because they cost 0.15 ns of access time and most of the decode margin.
 
+The stronger select has one cost on the half-selected column. In the pattern bench at fs, 70 C,
+1.5 V the highest half-selected bitline over vdda at wordline rise (``bl_over_mv``) rose from
+15.4 mV (a pattern run of c2fbd91's circuits, ``signoff sim signoff/basram.toml pattern --corner fs
+--at vdd=1.5``) to 26.8 mV (clean-clone sign-off of 3f8ed54), both at the write of word 13, column
+0 of the slices. vdda stood at 1.4786 and 1.4776 V at that instant, so the rail dip is the same;
+the bitline itself stood at 1.494 V before and 1.504 V after, 10 mV higher. The read-disturb runs
+hold the bitlines 115 to 127 mV above the rail for 6 ns without a flip, so the budget of 75 mV
+used for this figure is kept. Only the printed figures were compared; the bitline's waveform
+around that edge was not plotted.
+
 With the kept circuit the worst cell at ``ff_rc_high`` flipped with its bitline at 41.54 and
 42.46 mV (``signoff sim build/crossings/basram.toml wpath --corner ff_rc_high --at vdd=1.95
 --samples 2 -j 2``), and its waveform shows the select at its plateau near 1.75 V and the same
