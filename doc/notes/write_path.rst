@@ -162,9 +162,8 @@ The stronger select has one cost on the half-selected column. In the pattern ben
 15.4 mV (a pattern run of c2fbd91's circuits, ``signoff sim signoff/basram.toml pattern --corner fs
 --at vdd=1.5``) to 26.8 mV (clean-clone sign-off of 3f8ed54), both at the write of word 13, column
 0 of the slices. vdda stood at 1.4786 and 1.4776 V at that instant, so the rail dip is the same;
-the bitline itself stood at 1.494 V before and 1.504 V after, 10 mV higher. The read-disturb runs
-hold the bitlines 115 to 127 mV above the rail for 6 ns without a flip, so the budget of 75 mV
-used for this figure is kept. Only the printed figures were compared; the bitline's waveform
+the bitline itself stood at 1.494 V before and 1.504 V after, 10 mV higher. The figure stays
+under its budget, the 75 mV lift with which the rsnm bench reads the cells without a flip. Only the printed figures were compared; the bitline's waveform
 around that edge was not plotted.
 
 With the kept circuit the worst cell at ``ff_rc_high`` flipped with its bitline at 41.54 and
