@@ -104,7 +104,7 @@ vmin: setup
 layout: build/layout/basram_colslice.gds build/layout/basram_slicearray.gds
 
 # magic exits 0 after an error in its script, so a stale GDS is removed first and the new one required
-build/layout/basram_colslice.gds: layout/basram_colslice.tcl layout/basram_lib.tcl
+build/layout/basram_%.gds: layout/basram_%.tcl layout/basram_lib.tcl
 	mkdir -p build/layout
 	rm -f $@
 	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
