@@ -39,6 +39,7 @@ check-generated: setup
 	$(PYTHON) scripts/gen_top.py build/generated/basram.spice
 	$(PYTHON) scripts/gen_pattern.py build/generated
 	cmp spice/basram.spice build/generated/basram.spice
+	cmp spice/basram_loads.spice build/generated/basram_loads.spice
 	cmp benches/pattern.sp build/generated/pattern.sp
 	cmp benches/march.sp build/generated/march.sp
 	$(PYTHON) scripts/cellbench.py build/generated

@@ -132,7 +132,7 @@ def storage_vectors():
 def standby_deck():
     end = edge_ns(STANDBY_EDGES)
     lines = ["basram standby: macro supply current in retention, the sequencer holding retention", HEADER,
-             ".include ../spice/basram.spice", "",
+             ".include ../spice/basram.spice", ".include ../spice/basram_loads.spice", "",
              "* macro supply, the only source of the figure",
              "vsupply vdd 0 {vdd}", "",
              macro_instance(), "",
@@ -182,7 +182,7 @@ def retention_run(title, table, values, sleep, end_edge):
     end = edge_ns(end_edge - 1) + 1
     douts = " ".join(f"v(dout{bit})" for bit in range(BITS))
     lines = [title, HEADER,
-             ".include ../spice/basram.spice", "",
+             ".include ../spice/basram.spice", ".include ../spice/basram_loads.spice", "",
              "* supply through 1 ohm and 1 nH",
              "vsupply supply 0 {vdd}", "rsupply supply supply_l 1", "lsupply supply_l vdd 1n", "",
              macro_instance(), "",
