@@ -1,8 +1,72 @@
-Column slice layout
-===================
+Layout
+======
 
-Design
-------
+Floorplan
+---------
+
+The macro is planned around the slice array, 16 column slices abutted at a 7.42 um pitch
+(118.72 x 65.53 um). Coordinates below are in um, with the origin at the lower left corner of
+the bit array, so the array rows span y = 0 to 32 and the slice periphery y = -33.53 to 0.
+
+.. code-block:: text
+
+          +--------+
+          | rowdec |  header (address complements, enable, clamp gate)
+          |  hdr   |
+   +------+--------+------------------------------+---------+
+   |      | rowdec |  bit array, 8 rows x 32 cols  |         |
+   |      |  rows  |  wordlines on metal1           | pswitch |
+   | ctrl +--------+------------------------------+ array   |
+   |      |          slice periphery, control      | headers |
+   |      |          lines across on metal1        | main    |
+   |      +---------------------------------------+ headers |
+   |      |  16 iobits at the slice pitch           | clamp   |
+   +------+----------------------------------------+---------+
+     pins clk ce we a0-a3 ready, din0-15 and dout0-15 on the lower edge
+
+==========  ==========================================================  =====================
+block       place                                                       planned size (um)
+==========  ==========================================================  =====================
+slice array x = 0 to 118.72, y = -33.53 to 32                           118.72 x 65.53
+rowdec      left of the array rows, right edge at x = 0                 under 25 x 36
+ctrl        left of the periphery and the iobit row                     under 60 x 60
+iobit       under each slice, top edge 1 um below y = -33.53            7.42 x under 25
+pswitch     right of the array over the whole height                    under 30 x 92
+==========  ==========================================================  =====================
+
+The rowdec rows sit at the cell's 4.00 um row pitch, so each wordline leaves its driver on
+metal1 at y = 4r + 0.15 to 4r + 0.38 and meets row r of the array without a jog. Its header
+sits above row 7, which leaves ctrl a clear run to the periphery's lines at the array's left
+edge. Every n-well of rowdec stays 1.27 um from its right edge, because the array's n-well on
+``vdda`` starts at x = 0.
+
+The control lines of the periphery run edge to edge through every slice on metal1, so ctrl
+needs only a short run from its right edge to x = 0 for each of them. The iobits sit under the
+slices at the same pitch, with ``wd``, ``sa_out`` and ``sa_outb`` on the x of the slice's own
+lower-edge ports, and ``sae``, ``dclk``, ``iso_n`` and the rails edge to edge. pswitch lies
+along the right edge of the array, where the eight ``vdda`` rails of the array rows and the
+three ``vddp`` rails of the periphery end, so the headers reach both through a short vertical
+strap. The expected macro is about 210 x 100 um.
+
+The wires between blocks whose length matters are listed below with their planned runs. The
+lines across the array and the iobit row are drawn inside the slices and iobits, so their
+extraction carries them.
+
+=============================  ==================================================  ===========
+net                            run                                                 length (um)
+=============================  ==================================================  ===========
+``wl_en``, ``ra1`` to ``ra3``  ctrl's top edge up the left side of rowdec to its   about 40
+                               header
+``pre_n``, ``rsel_n0/1``,      ctrl's right edge to the array's left edge          2 to 10
+``wsel0/1``, ``wen``
+``sae``                        ctrl to the array's left edge and to the iobit row  about 15
+``dclk``                       ctrl to the iobit row                               about 10
+``iso_n``                      pin to the rowdec header and the iobit row          about 100
+``wd``, ``sa``, ``sab``        slice lower edge to iobit top edge                  about 1
+=============================  ==================================================  ===========
+
+Column slice
+------------
 
 The column slice ``basram_colslice`` is drawn in Magic by ``layout/basram_colslice.tcl`` from the
 PDK's device generators (nfet_01v8 and pfet_01v8, no guard ring) and plain boxes, under the
@@ -23,7 +87,7 @@ The slice is two cells wide and abuts its neighbours side by side. Three slices 
 pitch of 7.42 um pass both DRC decks with no violation.
 
 Bitcell
--------
+~~~~~~~
 
 The bitcell is drawn once and placed 16 times, 8 rows of 2 columns. Each half has its access,
 pull-down and pull-up devices stacked from the wordline upwards, with the pull-ups in an n-well
@@ -45,7 +109,7 @@ The devices keep 0.105 um from each side of the cell, so the p implants of the p
 abutting cells stay the 0.38 um apart that psdm.1 asks for.
 
 Periphery
----------
+~~~~~~~~~
 
 The periphery is placed below the array in rows. Each row is a few strips of fingers abutted on
 shared contacts. Gate contacts sit on one side of a strip and are joined by metal1 lines at
@@ -71,7 +135,7 @@ edge, so abutting slices join them. The 6 um write mux and driver devices are dr
 fingers of 3 um each, and the 2 um tail as two of 1 um. LVS merges the parallel fingers.
 
 Ports
------
+~~~~~
 
 All ports are labelled on metal in the top cell.
 
@@ -89,7 +153,7 @@ port                                       layer    place
 =========================================  =======  ===========================================
 
 Matching
---------
+~~~~~~~~
 
 The input pair of the sense amplifier is a common centroid over two rows. Each row is one
 strip of two 1/0.45 um fingers that share the tail contact. The first row holds ``xnlb`` then
@@ -102,7 +166,7 @@ The pull-down pair of the write driver is one strip of four 3 um fingers in the 
 poly beyond both ends. The cross-coupled pull-ups of the driver share their ``vddp`` contact.
 
 Verification
-------------
+~~~~~~~~~~~~
 
 The configuration ``signoff/basram_colslice.toml`` runs DRC (the PDK's KLayout deck and Magic's
 full rules), LVS against ``spice/basram_colslice.spice`` and a capacitance-only extraction, and
@@ -129,7 +193,7 @@ that the drawing adds to the latch.
 A full run of the configuration, with the slice array of the design notes, Slice array, takes about 32 s.
 
 Failures met
-------------
+~~~~~~~~~~~~
 
 Port labels
   The first LVS run refused the wordline and ``vdda`` labels, because they lay on shapes of the
