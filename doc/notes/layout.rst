@@ -24,15 +24,15 @@ the bit array, so the array rows span y = 0 to 32 and the slice periphery y = -3
    +------+----------------------------------------+---------+
      pins clk ce we a0-a3 ready, din0-15 and dout0-15 on the lower edge
 
-==========  ==========================================================  =====================
-block       place                                                       planned size (um)
-==========  ==========================================================  =====================
-slice array x = 0 to 118.72, y = -33.53 to 32                           118.72 x 65.53
-rowdec      left of the array rows, right edge at x = 0                 under 25 x 36
-ctrl        left of the periphery and the iobit row                     under 60 x 60
-iobit       under each slice, top edge 1 um below y = -33.53            7.42 x under 25
-pswitch     right of the array over the whole height                    under 30 x 92
-==========  ==========================================================  =====================
+============  ==========================================================  =====================
+block         place                                                       planned size (um)
+============  ==========================================================  =====================
+slice array   x = 0 to 118.72, y = -33.53 to 32                           118.72 x 65.53
+rowdec        left of the array rows, right edge at x = 0                 under 25 x 36
+ctrl          left of the periphery and the iobit row                     under 60 x 60
+iobit         under each slice, top edge 1 um below y = -33.53            7.42 x under 25
+pswitch       right of the array over the whole height                    under 30 x 92
+============  ==========================================================  =====================
 
 The rowdec rows sit at the cell's 4.00 um row pitch, so each wordline leaves its driver on
 metal1 at y = 4r + 0.15 to 4r + 0.38 and meets row r of the array without a jog. Its header
