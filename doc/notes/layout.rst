@@ -76,12 +76,12 @@ ordinary logic rules. ``make layout`` writes ``build/layout/basram_colslice.gds`
 
 The picture is turned a quarter, so the array is on the left and the periphery on the right.
 
-=================  ================  ==========
-cell               size (um)         area (um2)
-=================  ================  ==========
-``basram_bitcell``  3.71 x 4.00       14.84
-``basram_colslice`` 7.42 x 65.53      486.2
-=================  ================  ==========
+====================  ================  ==========
+cell                  size (um)         area (um2)
+====================  ================  ==========
+``basram_bitcell``    3.71 x 4.00       14.84
+``basram_colslice``   7.42 x 65.53      486.2
+====================  ================  ==========
 
 The slice is two cells wide and abuts its neighbours side by side. Three slices placed at a
 pitch of 7.42 um pass both DRC decks with no violation.
