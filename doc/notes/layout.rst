@@ -96,14 +96,14 @@ and in metal1 above it. Each gate is reached in li1 that passes under the metal1
 storage node, at two heights, so the two cross-couplings never meet. Every cell has its own
 substrate and n-well tap.
 
-=============  =======  ======================================
-net            layer    run
-=============  =======  ======================================
-``wl``         metal1   edge to edge across the cell
-``vss``        metal1   edge to edge, and a metal2 strap
-``vdda``       metal1   edge to edge, and a metal2 strap
-``bl``, ``blb``  metal2   edge to edge along the column
-=============  =======  ======================================
+=================  =======  ======================================
+net                layer    run
+=================  =======  ======================================
+``wl``             metal1   edge to edge across the cell
+``vss``            metal1   edge to edge, and a metal2 strap
+``vdda``           metal1   edge to edge, and a metal2 strap
+``bl``, ``blb``    metal2   edge to edge along the column
+=================  =======  ======================================
 
 The devices keep 0.105 um from each side of the cell, so the p implants of the pull-ups in
 abutting cells stay the 0.38 um apart that psdm.1 asks for.
