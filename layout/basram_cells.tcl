@@ -160,13 +160,30 @@ proc plan_gate {subckts instance type ports} {
     }
 
     set pins {}
-    foreach pad $pads { lappend pins [list [lindex $pad 0] [lindex $pad 2] [lindex $pad 3]] }
+    foreach pad $pads { lappend pins [list [lindex $pad 0] [lindex $pad 2] [lindex $pad 3] pad] }
     foreach vertical $verticals {
-        lappend pins [list [lindex $vertical 0] [lindex $vertical 1] [expr {[lindex $vertical 2] eq "through" ? "high" : "mid"}]]
+        set sides [lsort -unique [lmap contact [lindex $vertical 2] { lindex $contact 0 }]]
+        set kind [expr {[lindex $vertical 2] eq "through" ? "through" : $sides eq {n p} ? "column" : "stub"}]
+        lappend pins [list [lindex $vertical 0] [lindex $vertical 1] [expr {[lindex $vertical 2] eq "through" ? "high" : "mid"}] $kind]
     }
     return [dict create instance $instance type $type wp $wp wn $wn l $l pitch $pitch \
         pchain $pchain nchain $nchain net $net pads $pads verticals $verticals pins $pins \
         left $span_left right $span_right sign 1]
+}
+
+# pins joined in metal1 need no via1, and pins joined in li need no metal, listed by their place
+set bare {}
+set plain {}
+proc needs_via {x y} { expr {[format "%.3f %.3f" $x $y] ni $::bare && [needs_metal $x $y]} }
+proc needs_metal {x y} { expr {[format "%.3f %.3f" $x $y] ni $::plain} }
+
+# gate contact that stops at li
+proc gate_li {x edge y l} {
+    set half [expr {max(0.135, $l / 2.0)}]
+    rect poly [expr {$x - $l / 2.0}] $edge [expr {$x + $l / 2.0}] $y
+    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    square pc $x $y 0.085
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
 }
 
 # one gate drawn at origin x in a row whose frame gives the levels
@@ -177,8 +194,11 @@ proc draw_gate {plan x0 frame} {
     set gates [expr {[llength $pchain] / 2}]
 
     # devices and supply straps
-    set pcell [device pfet $wp $l topc 0 botc 0]
-    set ncell [device nfet $wn $l topc 0 botc 0]
+    # a single inverter's contacts stop at li, as the metal1 over its drains and sources added
+    # about a quarter to the wiring of each chain stage
+    set cover [expr {[lindex $verticals 0 2] eq "through" ? {viasrc 0 viadrn 0} : {}}]
+    set pcell [device pfet $wp $l topc 0 botc 0 {*}$cover]
+    set ncell [device nfet $wn $l topc 0 botc 0 {*}$cover]
     for {set i 0} {$i < $gates} {incr i} {
         set x [expr {$x0 + $s * ($i + 0.5) * $pitch}]
         place $pcell $x [expr {$pb + $wp / 2.0}]
@@ -210,7 +230,9 @@ proc draw_gate {plan x0 frame} {
         set last [expr {$x0 + $s * $last}]
         set y [dict get $levels $level]
         switch $side {
-            shared { gate $x [expr {$y - 0.165}] $y $l }
+            shared {
+                if {[needs_metal $x $y]} { gate $x [expr {$y - 0.165}] $y $l } else { gate_li $x [expr {$y - 0.165}] $y $l }
+            }
             p { gate $x $pb $y $l }
             n {
                 set from [expr {$x - $s * $pitch}]
@@ -220,7 +242,7 @@ proc draw_gate {plan x0 frame} {
             }
         }
         if {$side eq "shared" && $last != $x} { rect poly $x [expr {$y - 0.165}] $last [expr {$y + 0.165}] }
-        via1h $x $y
+        if {[needs_via $x $y]} { via1h $x $y }
     }
 
     # joined contacts
@@ -228,8 +250,12 @@ proc draw_gate {plan x0 frame} {
         lassign $vertical name x contacts
         set x [expr {$x0 + $s * $x}]
         if {$contacts eq "through"} {
-            pad $x [expr {$nt - 0.1}] [expr {$pb + 0.1}]
-            via1h $x $high
+            rect locali [expr {$x - 0.085}] [expr {$nt - 0.1}] [expr {$x + 0.085}] [expr {$pb + 0.1}]
+            if {[needs_metal $x $high]} {
+                pad $x [expr {$nt + 0.1}] [expr {$pb - 0.1}]
+                square mcon $x $mid 0.085
+            }
+            if {[needs_via $x $high]} { via1h $x $high }
             continue
         }
         set low_end $mid
@@ -248,6 +274,6 @@ proc draw_gate {plan x0 frame} {
             }
         }
         pad $x [expr {$low_end - 0.115}] [expr {$high_end + 0.115}]
-        via1h $x $mid
+        if {[needs_via $x $mid]} { via1h $x $mid }
     }
 }

@@ -5,22 +5,23 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/
 source [file join [file dirname [info script]] basram_lib.tcl]
 source [file join [file dirname [info script]] basram_cells.tcl]
 
-set row_length 55.0
+set row_length 58.2
 set start 3.2
 set inputs {clk ce we a0 a1 a2 a3 ready}
 set outputs {pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen sae dclk}
 set upward {ra1 ra2 ra3 wl_en}
 
 # placement order by rows, which alternate in direction
-# the sense loop from xgo to xst4 turns at the right end of rows 2 and 3, so the stop line comes
-# back to xgo in a short riser, and the dclk driver sits in the last row, facing the iobits
+# the sense loop from xgo to xst4 turns at the right end of rows 2 and 3 on sd7, a net of two
+# pins, and sd6, rep_n and the loads of wl_en stay in row 2, so no branch of the sense chain
+# needs a riser between rows. The dclk driver sits in the last row, facing the iobits.
 set order {
     {xck1 xck2 xck3 xck4 xbce xbwe xba0 xba1 xba2 xba3 xrl xrli xacc xface xfwe}
-    {xrs0 xrs0a xrs0b xrs1 xrs1a xrs1b xfa0 xfa1 xfa2 xfa3}
-    {xwr0 xws0 xws0b xwr1 xws1 xws1b xrp1 xrp2 xrp3 xrp4 xrp5 xwe0 xwen xwenb xrp6 xrp7 xrp8 xrp9 xst5
-     xgo xwe1 xwe2 xwe3 xsd1 xsd2 xsd3 xrw1 xrw2 xsd4 xsd5 xsd6}
-    {xsd7 xse1 xse2 xse3 xse4 xsd8 xsd9 xsd10 xsd11 xsd12 xst1 xst2 xst3 xst4
-     xpq1 xpq2 xpq3 xpq4 xpq5 xpq6 xpq7 xpq8 xpq9 xpq10 xpq11 xpq12 xpq13 xpq14 xpq15 xpq16 xpr1 xpr2 xpr3 xdk1 xdk2}
+    {xrw2 xrs0 xrs0a xrs0b xrs1 xrs1a xrs1b xfa0 xwr0 xwr1 xfa1 xfa2 xfa3}
+    {xws0 xws0b xws1 xws1b xrp1 xrp2 xrp3 xrp4 xrp5 xwe0 xwen xwenb xrp6 xrp7 xrp8 xrp9 xst5
+     xgo xwe1 xwe2 xwe3 xsd1 xsd2 xsd3 xrw1 xsd4 xsd5 xsd6 xsd7 xse1 xse2 xse3 xse4 xpq1}
+    {xsd8 xsd9 xsd10 xsd11 xsd12 xst1 xst2 xst3 xst4
+     xpq2 xpq3 xpq4 xpq5 xpq6 xpq7 xpq8 xpq9 xpq10 xpq11 xpq12 xpq13 xpq14 xpq15 xpq16 xpr1 xpr2 xpr3 xdk1 xdk2}
 }
 
 set subckts [parse_spice [file join [file dirname [info script]] .. spice basram_ctrl.spice]]
@@ -56,14 +57,14 @@ set count [llength $rows]
 set width [expr {$start + $row_length + $start}]
 set straps [dict create vddp [expr {$width - 0.7}] vss [expr {$width - 2.0}]]
 
-# segments of each net in the channel above each row
+# pins of each net in each row
 set spans {}
 for {set r 0} {$r < $count} {incr r} {
     foreach plan [lindex $rows $r] {
         foreach pin [dict get $plan pins] {
-            lassign $pin net x level
+            lassign $pin net x level kind
             set x [expr {[dict get $plan x] + $x}]
-            dict lappend spans $net [list $r $x $level]
+            dict lappend spans $net [list $r $x $level $kind]
         }
     }
 }
@@ -73,22 +74,40 @@ set jumpers {}
 for {set r 0} {$r < $count} {incr r} {
     set row {}
     foreach {net pins} $spans {
-        foreach pin $pins { if {[lindex $pin 0] == $r} { lappend row [list $net {*}[lrange $pin 1 2]] } }
+        foreach pin $pins { if {[lindex $pin 0] == $r} { lappend row [list $net {*}[lrange $pin 1 3]] } }
     }
     set row [lsort -real -index 1 $row]
     foreach a [lrange $row 0 end-1] b [lrange $row 1 end] {
         set net [lindex $a 0]
         if {$net eq [lindex $b 0] && [llength [dict get $spans $net]] == 2 && $net ni [concat $inputs $outputs $upward vddp vss]} {
-            lappend jumpers [list $r {*}[lrange $a 1 2] {*}[lrange $b 1 2]]
+            lappend jumpers [list $r {*}[lrange $a 1 3] {*}[lrange $b 1 3]]
             dict unset spans $net
         }
     }
 }
 
-# metal4 risers between channels and to the top and bottom edges
+# ck and wl_en keep the riser slots and tracks beside them empty along their length, as the nets
+# there, ckb above all, added 11 fF to ck and 4 fF to wl_en
+set guarded {ck wl_en}
+
+proc free_slot {slots slot first last} {
+    if {![dict exists $slots $slot]} { return 1 }
+    foreach used [dict get $slots $slot] {
+        if {$first <= [lindex $used 1] && [lindex $used 0] <= $last} { return 0 }
+    }
+    return 1
+}
+
+# metal4 risers between rows and to the top and bottom edges
 set slots {}
 set risers {}
-foreach {net pins} $spans {
+set queue {}
+foreach net [concat $guarded [dict keys $spans]] {
+    if {[dict exists $spans $net] && $net ni $queue} { lappend queue $net }
+}
+foreach net $queue {
+    set pins [dict get $spans $net]
+    set alone [expr {$net in $guarded}]
     set channels [lsort -unique -integer [lmap pin $pins { lindex $pin 0 }]]
     set first [lindex $channels 0]
     if {$net in $upward} { set first -1 }
@@ -102,16 +121,15 @@ foreach {net pins} $spans {
     for {set step 0} {$step < 2 * $limit} {incr step} {
         set slot [expr {$target + ($step % 2 ? -1 : 1) * (($step + 1) / 2)}]
         if {$slot < 0 || $slot > $limit} { continue }
-        set free 1
-        if {[dict exists $slots $slot]} {
-            foreach used [dict get $slots $slot] {
-                if {$first <= [lindex $used 1] && [lindex $used 0] <= $last} { set free 0 }
-            }
+        set free [free_slot $slots $slot $first $last]
+        if {$alone} {
+            foreach side {-1 1} { if {![free_slot $slots [expr {$slot + $side}] $first $last]} { set free 0 } }
         }
         if {$free} { break }
     }
     if {!$free} { error "no free slot for $net" }
     dict lappend slots $slot [list $first $last]
+    if {$alone} { foreach side {-1 1} { dict lappend slots [expr {$slot + $side}] [list $first $last] } }
     dict set risers $net [list [expr {$start + 0.4 + $slot * $pitch_slot}] $first $last]
 }
 
@@ -150,7 +168,18 @@ dict for {r assigned} $segments {
     }
 }
 
-# left-edge track assignment
+# track assignment, first fit in order of priority
+# the branches of the timing chains come first, so they take the tracks nearest the gates
+set urgent {sd6 sd3 rep_n rp5 se1 se3 wle_p sd7 go_n stop stop_b rep_b hold_n sd_end_b pq5 pq1 pr_n pr}
+
+proc fits {used track low high} {
+    if {![dict exists $used $track]} { return 1 }
+    foreach span [dict get $used $track] {
+        if {$low < [lindex $span 1] + 0.8 && [lindex $span 0] < $high + 0.8} { return 0 }
+    }
+    return 1
+}
+
 set tracks {}
 for {set r 0} {$r < $count} {incr r} {
     set queue {}
@@ -159,43 +188,79 @@ for {set r 0} {$r < $count} {incr r} {
         if {$low == $high && ![dict exists $risers $net]} { continue }
         lappend queue [list $net $low $high]
     }
-    set ends {}
-    foreach segment [lsort -real -index 1 $queue] {
+    set ordered {}
+    foreach net [concat $guarded $urgent] {
+        set index [lsearch -index 0 $queue $net]
+        if {$index < 0} { continue }
+        lappend ordered [lindex $queue $index]
+        set queue [lreplace $queue $index $index]
+    }
+    set used {}
+    set needed 0
+    foreach segment [concat $ordered [lsort -real -index 1 $queue]] {
         lassign $segment net low high
+        set alone [expr {$net in $guarded}]
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.8 > $low} { incr track }
-        if {$track == [llength $ends]} { lappend ends $high } else { lset ends $track $high }
+        while {![fits $used $track $low $high] || ($alone && !([fits $used [expr {$track - 1}] $low $high] && [fits $used [expr {$track + 1}] $low $high]))} { incr track }
+        dict lappend used $track [list $low $high]
+        if {$alone} {
+            dict lappend used [expr {$track - 1}] [list $low $high]
+            dict lappend used [expr {$track + 1}] [list $low $high]
+        }
+        set needed [expr {max($needed, $track + 1)}]
         dict set tracks $r $net $track
     }
-    dict set tracks $r count [llength $ends]
+    dict set tracks $r count $needed
 }
 
-# heights, from the top edge down
+# heights, from the top edge down, with the tracks of each row below its nfets
 set y 0.0
 set frames {}
-set channel_tops {}
+set lows {}
 for {set r 0} {$r < $count} {incr r} {
-    lappend channel_tops $y
-    set y [expr {$y - 0.37 - [dict get $tracks $r count] * $pitch_track}]
     set hp 0.0
     set hn 0.0
     foreach plan [lindex $rows $r] {
         set hp [expr {max($hp, [dict get $plan wp])}]
         set hn [expr {max($hn, [dict get $plan wn])}]
     }
-    set top $y
-    set bottom [expr {$top - ($hn + $hp + 3.5)}]
-    set nt [expr {$bottom + 1.0 + $hn}]
-    set low [expr {$nt + 0.35}]
-    set high [expr {$low + 0.6}]
-    set pb [expr {$high + 0.35}]
-    set pt [expr {$pb + $hp}]
-    lappend frames [dict create top $top bottom $bottom vss_y [expr {$bottom + 0.24}] \
-        nt $nt low $low mid [expr {$low + 0.3}] high $high pb $pb vddp_y [expr {$pt + 0.8}]]
+    set top [expr {$y - 0.37}]
+    set nt [expr {$top - $hp - 2.37}]
+    set low [expr {$nt + 0.3}]
+    set high [expr {$low + 0.55}]
+    set pb [expr {$high + 0.32}]
+    set vss_y [expr {$nt - $hn - 0.76}]
+    set lowest [expr {$low - 0.5 - max(0, [dict get $tracks $r count] - 1) * $pitch_track}]
+    set bottom [expr {min($vss_y - 0.24, $lowest - 0.365)}]
+    lappend frames [dict create top $top bottom $bottom vss_y $vss_y \
+        nt $nt low $low mid [expr {$low + 0.275}] high $high pb $pb vddp_y [expr {$pb + $hp + 0.8}]]
+    lappend lows $low
     set y $bottom
 }
 set height [expr {-$y}]
-proc track_y {r net} { expr {[lindex $::channel_tops $r] - 0.5 - [dict get $::tracks $r $net] * $::pitch_track} }
+proc track_y {r net} { expr {[lindex $::lows $r] - 0.5 - [dict get $::tracks $r $net] * $::pitch_track} }
+
+# neighbours joined at a level both reach, in li where both have it and otherwise in metal1
+set bridges {}
+foreach jumper $jumpers {
+    lassign $jumper r x1 level1 kind1 x2 level2 kind2
+    if {$kind1 eq "stub" || $kind2 eq "stub"} { continue }
+    if {$kind1 ne "pad" && $kind2 ne "pad"} {
+        set level low
+    } elseif {$kind1 ne "pad"} {
+        set level $level2
+    } elseif {$kind2 ne "pad" || $level1 eq $level2} {
+        set level $level1
+    } else {
+        continue
+    }
+    set layer [expr {"column" in [list $kind1 $kind2] ? "metal1" : "locali"}]
+    dict set bridges $jumper [list $level $layer]
+    set frame [lindex $frames $r]
+    foreach x [list $x1 $x2] pin_level [list $level1 $level2] {
+        lappend [expr {$layer eq "locali" ? "plain" : "bare"}] [format "%.3f %.3f" $x [dict get $frame $pin_level]]
+    }
+}
 
 # drawn with the right edge at x = 0 and the top edge at y = 0
 set inset [expr {-$width}]
@@ -226,8 +291,15 @@ for {set r 0} {$r < $count} {incr r} {
 
 # jumpers
 foreach jumper $jumpers {
-    lassign $jumper r x1 level1 x2 level2
+    lassign $jumper r x1 level1 kind1 x2 level2 kind2
     set frame [lindex $frames $r]
+    if {[dict exists $bridges $jumper]} {
+        lassign [dict get $bridges $jumper] level layer
+        set y [dict get $frame $level]
+        set half [expr {$layer eq "locali" ? 0.085 : 0.115}]
+        rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        continue
+    }
     set y [dict get $frame mid]
     rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     foreach x [list $x1 $x2] level [list $level1 $level2] {
@@ -235,7 +307,7 @@ foreach jumper $jumpers {
     }
 }
 
-# stubs up to the tracks
+# stubs down to the tracks
 set landings {}
 foreach {net pins} $spans {
     foreach pin $pins {
@@ -297,7 +369,7 @@ puts "ctrl: $count rows, [format %.2f $width] x [format %.2f $height] um"
 for {set r 0} {$r < $count} {incr r} {
     puts "row $r: [llength [lindex $rows $r]] gates, [dict get $tracks $r count] tracks"
 }
-puts "[llength $jumpers] nets joined across the gap"
+puts "[llength $jumpers] nets joined across the gap, [llength [lsearch -all [dict values $bridges] *locali]] of them in li and [llength [lsearch -all [dict values $bridges] *metal1]] in metal1"
 foreach net $outputs {
     set r [lindex [lsort -integer [lmap pin [dict get $spans $net] { lindex $pin 0 }]] 0]
     puts "port $net metal3 y [format %.3f [track_y $r $net]]"
