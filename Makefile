@@ -101,12 +101,19 @@ bench: setup cosim layout
 vmin: setup
 	$(PYTHON) scripts/vmin.py
 
-# the drawn slice, and the 16 slices abutted as the macro places them
-layout: build/layout/basram_colslice.gds build/layout/basram_slicearray.gds
+# the drawn blocks, and the 16 slices abutted as the macro places them
+layout: $(addprefix build/layout/basram_,$(addsuffix .gds,colslice slicearray rowdec ctrl iobit iobitarray pswitch))
 
 # magic exits 0 after an error in its script, so a stale GDS is removed first and the new one required
 build/layout/basram_%.gds: layout/basram_%.tcl layout/basram_lib.tcl
 	mkdir -p build/layout
+	rm -f $@
+	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	test -s $@
+
+build/layout/basram_ctrl.gds: layout/basram_cells.tcl
+
+build/layout/basram_iobitarray.gds: layout/basram_iobitarray.tcl build/layout/basram_iobit.gds
 	rm -f $@
 	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	test -s $@

@@ -45,15 +45,15 @@ xrowdec ra1 ra2 ra3 wl_en iso_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vddp vdd vss bas
 xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 pre_n rsel_n0 rsel_n1 wsel0 wsel1 wen wd sae sa_out sa_outb vddp vdda vss basram_colslice
 xio dclk din wd sa_out sa_outb sae iso_n dout vddp vdd vss basram_iobit
 
-* wire of the other 15 slices, 15 times the slice's extracted wiring, and 3 to 5 fF to rowdec and ctrl
-cwl0 wl0 0 38f
-cwl1 wl1 0 38f
-cwl2 wl2 0 38f
-cwl3 wl3 0 38f
-cwl4 wl4 0 38f
-cwl5 wl5 0 38f
-cwl6 wl6 0 38f
-cwl7 wl7 0 38f
+* wire of the other 15 slices, 15 times the slice's extracted wiring, and 3 to 5 fF to ctrl
+cwl0 wl0 0 35f
+cwl1 wl1 0 35f
+cwl2 wl2 0 35f
+cwl3 wl3 0 35f
+cwl4 wl4 0 35f
+cwl5 wl5 0 35f
+cwl6 wl6 0 35f
+cwl7 wl7 0 35f
 cpre pre_n 0 92f
 crs0 rsel_n0 0 30f
 crs1 rsel_n1 0 35f
@@ -77,7 +77,13 @@ xwell_array6 vss vdda sky130_fd_pr__model__parasitic__diode_pd2nw area=154.3 per
 xwell_array7 vss vdda sky130_fd_pr__model__parasitic__diode_pd2nw area=154.3 perim=240
 xwell_slices0 vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=328.9 perim=243
 xwell_slices1 vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=1174.1 perim=257.2
-xwell_logic vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=760 perim=400
+xwell_rowdec_rows vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=148 perim=168
+xwell_rowdec_header vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=13.6 perim=18
+xwell_rowdec_iso vss vdd sky130_fd_pr__model__parasitic__diode_pd2nw area=3.8 perim=7.8
+xwell_ctrl vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=937.6 perim=500.8
+xwell_iobit_latch vss vddp sky130_fd_pr__model__parasitic__diode_pd2nw area=370.4 perim=243.7
+xwell_iobit_output vss vdd sky130_fd_pr__model__parasitic__diode_pd2nw area=363.3 perim=243.6
+xwell_pswitch vss vdd sky130_fd_pr__model__parasitic__diode_pd2nw area=1058.4 perim=139.3
 csa sa_out 0 5f
 csab sa_outb 0 5f
 cdout dout 0 20f

@@ -9,27 +9,36 @@ BITS = 16
 ROWS = 8
 
 # estimated wire loads in fF; the bitlines, rails and the lines that run across the array are in
-# the extracted slice, so only the wire from rowdec and ctrl to the array's edge is added here
-WORDLINE_FF = 3
+# the extracted slice, and the wordlines leave the extracted rowdec at the array's edge, so only
+# the wire between blocks is added here
 CONTROL_FF = 5
 ADDRESS_FF = 10
 LOCAL_FF = 3
 PIN_FF = 5
 RAIL_FF = 50
 
-# n-well junctions on the rails as the kit's well diode (area um2, perimeter um), which the slice's
-# capacitance extraction leaves out; 16 slices abut, so each band runs 118.7 um across the array
+# n-well junctions on the rails as the kit's well diode (area um2, perimeter um), which the
+# capacitance extraction leaves out; 16 slices and 16 iobits abut, so each of their bands runs
+# 118.72 um across the macro
 ARRAY_WELL = (154.3, 240.0)
 SLICE_PERIPHERY_WELLS = ((328.9, 243.0), (1174.1, 257.2))
-# ctrl, rowdec and the iobits are not drawn yet: about 380 um of pfet width on vddp, taken at
-# 2 um2 of well for each um of width
-LOGIC_WELL = (760.0, 400.0)
+
+# the other blocks' wells, measured on their drawn n-well (merged) with the rail each is tied to
+BLOCK_WELLS = (
+    ("rowdec_rows", "vddp", (148.0, 168.0)),
+    ("rowdec_header", "vddp", (13.6, 18.0)),
+    ("rowdec_iso", "vdd", (3.8, 7.8)),
+    ("ctrl", "vddp", (937.6, 500.8)),
+    ("iobit_latch", "vddp", (370.4, 243.7)),
+    ("iobit_output", "vdd", (363.3, 243.6)),
+    ("pswitch", "vdd", (1058.4, 139.3)),
+)
 
 
 # the loads are top-level elements on the macro's nodes: the decks instance the macro as xmac, with
 # every pin on a net of its own name and vss on ground, so an inner net is reached as xmac.<net>
 INSTANCE = "xmac"
-PINS = {"clk", "ce", "we", "a0", "a1", "a2", "a3"} | {f"{name}{bit}" for name in ("din", "dout") for bit in range(BITS)}
+PINS = {"clk", "ce", "we", "a0", "a1", "a2", "a3", "vdd"} | {f"{name}{bit}" for name in ("din", "dout") for bit in range(BITS)}
 
 
 def node(net):
@@ -75,12 +84,11 @@ def loads():
              wire("vddp", RAIL_FF), wire("vdda", RAIL_FF)]
     lines += [well(f"well_array{row}", "vdda", ARRAY_WELL) for row in range(ROWS)]
     lines += [well(f"well_slices{band}", "vddp", band_well) for band, band_well in enumerate(SLICE_PERIPHERY_WELLS)]
-    lines += [well("well_logic", "vddp", LOGIC_WELL), "", "* control"]
+    lines += [well(f"well_{name}", rail, area_perimeter) for name, rail, area_perimeter in BLOCK_WELLS]
+    lines += ["", "* control"]
     lines += [wire(net, ADDRESS_FF) for net in ("ra1", "ra2", "ra3", "wl_en")]
     lines += [wire(net, CONTROL_FF) for net in ("pre_n", "rsel_n0", "rsel_n1", "wsel0", "wsel1", "wen", "sae", "dclk")]
     lines += [wire(net, PIN_FF) for net in ("clk", "ce", "we", "a0", "a1", "a2", "a3")]
-    lines += ["", "* row decoder"]
-    lines += [wire(f"wl{row}", WORDLINE_FF) for row in range(ROWS)]
     for bit in range(BITS):
         lines += ["", f"* bit {bit}"]
         lines += [wire(f"{net}{bit}", LOCAL_FF) for net in ("wd", "sa", "sab")]

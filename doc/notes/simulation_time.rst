@@ -157,3 +157,28 @@ faults 354 s, 397 CPU minutes. For its first 40 minutes one more single-thread s
 it at the lowest priority.
 
 The pattern deck keeps its 4,950 measures and the breakpoints that its input edges add.
+
+Extracted blocks in the whole-macro runs
+----------------------------------------
+
+Every whole-macro run holds the blocks that are drawn as their capacitance extraction, so each
+drawn block was timed in a 4-cycle run of the pattern deck (the deck's first 105 ns, at tt,
+1.8 V, with the real sequencer) before it was switched over. Pairs of runs were started
+together, one on the schematic blocks and one with the drawn blocks extracted, so both saw the
+same load on the machine. The times are ngspice's user time under ``signoff sim``.
+
+=================================================  ===============================  =========
+blocks extracted beside the slice                  user time (s), runs side by side  change
+=================================================  ===============================  =========
+none (schematic rowdec, ctrl, iobit, pswitch)      145.1                            
+rowdec                                             146.5                            +1.0%
+none, three repeats                                134.6, 138.2, 140.0              
+rowdec, iobit and pswitch, three repeats           146.1, 149.5, 152.1              +8.4%
+=================================================  ===============================  =========
+
+The spread between repeats of the same netlist is about 4%, so rowdec alone costs nothing that
+can be measured, and the three blocks together add about 8% to a whole-macro run. The
+whole-macro runs were 302 of the 375 run-minutes of the clean-clone run of 3f8ed54, so the three
+blocks were projected to add about 25 run-minutes, 4 to 5 minutes of wall time with six runs at
+once, which keeps ``.ci/run`` near 78 minutes on 8 cores. ctrl is drawn but its extraction is
+not yet used in the whole-macro runs (design notes, Control block layout).

@@ -4,8 +4,9 @@ basram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 with a retention mode
 frame-statistics buffer of an image-sensor chip. Every circuit is hand-written SPICE on the kit's
 nfet_01v8 and pfet_01v8, the sleep and wake sequencer is SystemVerilog, and the bitcell is sized by
 a Monte Carlo sweep of read SNM, write margin and read disturb under the kit's mismatch models.
-The macro runs from 1.5 to 1.95 V and 0 to 70 C on a 50 MHz clock. The column slice is drawn in
-Magic from the kit's device generators, and every bench that holds it simulates its extraction.
+The macro runs from 1.5 to 1.95 V and 0 to 70 C on a 50 MHz clock. Every block is drawn in
+Magic from the kit's device generators, and every bench that holds the slice, the row decoder,
+the data bits or the power switch simulates its extraction (ctrl's is not used yet).
 
 The 256 cells are placed as 8 rows of 32 columns. Word w sits on row w[3:1], and its bit b in
 column 2b + w[0], so each output bit has one column slice of two columns, with one sense amplifier
@@ -175,21 +176,53 @@ the full supply when the wordline opens the cell (design notes, Write path again
 
 ![column slice](doc/colslice_layout.png)
 
-The column slice is drawn by `layout/basram_colslice.tcl`, a Magic script that places the kit's
-device generators and paints the wiring. The bitcell is drawn once and placed 16 times, and the
-sense amplifier's input pair and the write driver's pull-down pair are drawn as common centroids
-with dummy poly (design notes, Column slice layout).
+Every block is drawn in Magic by a script under `layout/` that places the kit's device
+generators and paints the wiring with the shared procedures of `layout/basram_lib.tcl`. The
+bitcell is drawn once and placed 16 times in the slice, the sense amplifier's input pair and the
+write driver's pull-down pair are common centroids with dummy poly, the row decoder's row cell
+sits at the bitcell's 4.00 um row pitch, the iobit at the slice's 7.42 um pitch, and ctrl is
+laid out from its own schematic by a gate placer and channel router (`layout/basram_cells.tcl`).
+The floorplan, the block outlines and the wires between blocks are in the design notes, Layout,
+and each block has its own note.
 
-| cell | size (um) | area (um2) |
-|---|---|---|
-| basram_bitcell | 3.71 x 4.00 | 14.84 |
-| basram_colslice | 7.42 x 65.53 | 486.2 |
+| cell | size (um) | area (um2) | wiring extracted (fF) | devices in LVS |
+|---|---|---|---|---|
+| basram_bitcell | 3.71 x 4.00 | 14.84 | | |
+| basram_colslice | 7.42 x 65.53 | 486.2 | 188.5 | 142 |
+| basram_slicearray, 16 slices | 118.72 x 65.53 | 7,779.7 | 2,961.4 | 2,272 |
+| basram_rowdec | 13.89 x 36.75 | 510.3 | 173.5 | 148 |
+| basram_ctrl | 64.60 x 45.30 | 2,898.4 | 598.7 | 326 |
+| basram_iobit | 7.42 x 16.66 | 123.6 | 43.9 | 46 |
+| basram_iobitarray, 16 iobits | 118.72 x 16.66 | 1,977.9 | 690.9 | 736 |
+| basram_pswitch | 24.00 x 65.53 | 1,572.7 | 313.5 | 22 after merging fingers |
 
-The slice is two cells wide, and 16 slices abut side by side into an array about 119 um wide.
-Its configuration passes DRC in the kit's KLayout deck and Magic's full rules, matches
-`spice/basram_colslice.spice` in LVS (142 devices), and extracts 189 fF of wiring
-(`signoff run signoff/basram_colslice.toml` in the clean-clone run). The planted layout fault,
-the sense amplifier's second input row drawn with its gates in the first row's order, fails LVS.
+Areas and wiring are the figures of `signoff run` on each block's configuration
+(`signoff/basram_colslice.toml`, `basram_rowdec.toml`, `basram_ctrl.toml`, `basram_iobit.toml`,
+`basram_pswitch.toml`) at this revision. Each configuration runs DRC in the kit's KLayout deck
+and Magic's full rules (0 errors in every cell), LVS against the block's schematic (every cell
+matches), capacitance extraction and one short row on the extracted block at tt, ss and ff:
+
+| configuration | row | limit | schematic at ss | extracted at ss |
+|---|---|---|---|---|
+| basram_colslice | decide, sae to the low latch node | 400 ps | 139 ps | 227.7 ps |
+| basram_rowdec | wordline, wl_en to the far end of wl0 | 895 ps | 512 ps | 693 ps |
+| basram_ctrl | clk_to_sae, read | 3,478 ps | 3,095 ps | 4,261 ps, open |
+| basram_iobit | read, sae to dout | 800 ps | 592 ps | 784 ps |
+| basram_pswitch | retention_rail, vdda in retention | at least 800 mV | 945.6 mV | 945.8 mV |
+
+The drawn blocks add 14,739 um2, so the blocks alone hold about 17,400 bits per mm2. Placed
+as the floorplan plans them, the macro would span about 207 x 88 um (18,250 um2, about 14,000
+bits per mm2), against 8,192 bits in 479.78 x 397.5 um (about 43,000 bits per mm2) for the
+kit's OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8, whose dual-port foundry cell and 32
+times more bits spread its periphery thinner. The macro itself is not assembled yet: there is
+no macro GDS, abstract, macro DRC or LVS, so its size is the floorplan's estimate and the open
+list holds it. The planted layout fault, the sense amplifier's second input row drawn with its
+gates in the first row's order, fails LVS.
+
+The rowdec, iobit and pswitch extractions are simulated in every bench that holds them, as the
+slice's is. ctrl's extraction is not: its chains, sized on schematic loads, run 1.4 times slower
+on the drawn wiring (clk to sae 4.26 against 3.10 ns at ss), so the whole-macro rows still run
+its schematic, and both items stand on the open list.
 
 ## Sequencer
 
