@@ -510,24 +510,38 @@ Layout
 .. image:: colslice_layout.png
    :alt: the drawn column slice, turned a quarter
 
-The column slice is drawn in Magic from the kit's device generators, and 16 slices abut side by
-side into the array cell ``basram_slicearray``. The row decoder, the control block, the data bits
-and the power switch are schematic netlists with estimated wire loads and are not drawn, so the
-area of the whole macro is not yet known.
+Every block is drawn in Magic from the kit's device generators. The 16 slices abut side by side
+into the array cell ``basram_slicearray``, and the 16 data bits into ``basram_iobitarray`` under
+them at the same 7.42 um pitch. The row decoder sits left of the array rows at the bitcell's row
+pitch, ctrl left of the periphery and the data bits, and the power switch right of the array
+(design notes, Layout).
 
-=====================  ================  ===========
-cell                   size (um)         area (um2)
-=====================  ================  ===========
-``basram_bitcell``     3.71 x 4.00       14.84
-``basram_colslice``    7.42 x 65.53      486.23
-``basram_slicearray``  118.72 x 65.53    7779.7
-=====================  ================  ===========
+========================  ================  ===========
+cell                      size (um)         area (um2)
+========================  ================  ===========
+``basram_bitcell``        3.71 x 4.00       14.84
+``basram_colslice``       7.42 x 65.53      486.23
+``basram_slicearray``     118.72 x 65.53    7779.7
+``basram_rowdec``         13.89 x 36.75     510.3
+``basram_ctrl``           64.60 x 45.30     2898.4
+``basram_iobit``          7.42 x 16.66      123.6
+``basram_iobitarray``     118.72 x 16.66    1977.9
+``basram_pswitch``        24.00 x 65.53     1572.7
+========================  ================  ===========
 
-The areas are from the colslice configuration of the clean-clone sign-off of 3f8ed54
-(``signoff run signoff/basram_colslice.toml``), which also passed DRC in the kit's KLayout deck
-and Magic's full rules on the slice and on the array cell with its 15 joints between slices, LVS
-against the schematics with 142 devices for the slice and 2272 for the array cell, and the slice's
-own read row (design notes, Slice array layout).
+The areas are the ``signoff run`` figures of each block's configuration at this revision, which
+also passed DRC in the kit's KLayout deck and Magic's full rules and LVS against each block's
+schematic. The blocks add up to 14,739 um2 for 256 bits, about 17,400 bits per mm2. The
+macro is not assembled yet, so it has no GDS, abstract or measured outline. Placed as the
+floorplan plans them, the blocks would span about 207 x 88 um (about 14,000 bits per mm2),
+against about 43,000 bits per mm2 for the kit's OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8
+(8,192 bits in 479.78 x 397.5 um in its LEF).
+
+The extractions of the slice, the row decoder, the data bits and the power switch are simulated
+in every bench that holds them. ctrl's extraction is not, because its timing chains run about
+1.4 times slower on the drawn wiring than on the schematic (clk to sae at ss 4.26 against
+3.10 ns on the block alone), so the figures of this sheet hold ctrl's schematic with estimated
+wire loads.
 
 
 Real-number model
@@ -557,21 +571,21 @@ it is first needed and missing: the 18 stage parameters at the first read, the c
 retention, the loss rail once a written word is held in retention, and the settling time when
 ``ready`` rises. Each set belongs to one corner and its temperature.
 
-=============================================  ===================================================
-parameters                                     block run that fits them
-=============================================  ===================================================
-``CLK_WLEN_*``, ``WLEN_SAE_*`` (each            control deck of the model bench: ctrl and rowdec with
-``SCALE_NS``, ``VT_V``, ``ALPHA``)              the gates of 16 slices and 16 iobits on their
-                                               outputs, at 1.4, 1.65 and 1.9 V
-``SAE_OUT1_*``, ``SAE_OUT0_*``,                 read deck of the model bench: the access bench's
-``OUT_DOUT1_*``, ``OUT_DOUT0_*``                circuit with the extracted slice, at 1.4, 1.65 and
-                                               1.9 V
-``CLAMP_DROP_V``, ``CLAMP_LOG_SLOPE_V``         the power switch in retention with the whole array,
-                                               0.4 to 1.95 V
-``LOSS_VDDA_V``                                model_loss bench, hold SNM of 256 cells under
-                                               mismatch, mean less 4 sigma, reaching zero
-``VDDP_SETTLE_NS``                             wake-rail deck of the model bench
-=============================================  ===================================================
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - block run that fits them
+   * - ``CLK_WLEN_*``, ``WLEN_SAE_*`` (each ``SCALE_NS``, ``VT_V``, ``ALPHA``)
+     - control deck of the model bench: ctrl (schematic) and the extracted rowdec with the gates of 16 slices and 16 iobits on their outputs, at 1.4, 1.65 and 1.9 V
+   * - ``SAE_OUT1_*``, ``SAE_OUT0_*``, ``OUT_DOUT1_*``, ``OUT_DOUT0_*``
+     - read deck of the model bench: the access bench's circuit with the extracted slice, rowdec, iobit and power switch, at 1.4, 1.65 and 1.9 V
+   * - ``CLAMP_DROP_V``, ``CLAMP_LOG_SLOPE_V``
+     - the power switch in retention with the whole array, 0.4 to 1.95 V
+   * - ``LOSS_VDDA_V``
+     - model_loss bench, hold SNM of 256 cells under mismatch, mean less 4 sigma, reaching zero
+   * - ``VDDP_SETTLE_NS``
+     - wake-rail deck of the model bench
 
 Each model bench run writes its parameters to ``parameters.txt`` in its run folder
 (``spec/model/CORNER`` and ``spec/model_loss/CORNER_sample_N``). They are fitted again at one
@@ -640,9 +654,9 @@ corner), the sequencer's bench and reset test (0 failures and 0 unknown outputs)
 (0 violations, worst slack 0.155 ns of hold at the fast corner), and it caught all six planted
 faults. The following items bear on the use of the macro.
 
-* Only the column slice is drawn. The row decoder, the control block, the data bits and the power
-  switch are schematics with estimated wire loads, so there is no macro layout, abstract or area
-  yet, and the model's control stages and the access figures hold those estimates.
+* Every block is drawn, but the macro is not assembled, so there is no macro layout, abstract or
+  measured area yet, and the wires between blocks are floorplan estimates. ctrl's extraction is
+  not used in the figures (Layout above).
 * Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
 * The crossings of the supply and temperature ranges (the corners' processes at the other ends of
   supply, temperature and the passives) held every limit (design notes, Crossings of the operating

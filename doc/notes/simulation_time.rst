@@ -167,14 +167,14 @@ drawn block was timed in a 4-cycle run of the pattern deck (the deck's first 105
 together, one on the schematic blocks and one with the drawn blocks extracted, so both saw the
 same load on the machine. The times are ngspice's user time under ``signoff sim``.
 
-=================================================  ===============================  =========
-blocks extracted beside the slice                  user time (s), runs side by side  change
-=================================================  ===============================  =========
-none (schematic rowdec, ctrl, iobit, pswitch)      145.1                            
-rowdec                                             146.5                            +1.0%
-none, three repeats                                134.6, 138.2, 140.0              
-rowdec, iobit and pswitch, three repeats           146.1, 149.5, 152.1              +8.4%
-=================================================  ===============================  =========
+=================================================  ==================================  =========
+blocks extracted beside the slice                  user time (s), runs side by side    change
+=================================================  ==================================  =========
+none (schematic rowdec, ctrl, iobit, pswitch)      145.1
+rowdec                                             146.5                               +1.0%
+none, three repeats                                134.6, 138.2, 140.0
+rowdec, iobit and pswitch, three repeats           146.1, 149.5, 152.1                 +8.4%
+=================================================  ==================================  =========
 
 The spread between repeats of the same netlist is about 4%, so rowdec alone costs nothing that
 can be measured, and the three blocks together add about 8% to a whole-macro run. The

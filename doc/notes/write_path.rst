@@ -104,26 +104,37 @@ ff_rc_high --at vdd=1.95`` (no mismatch unless stated; ctrl and rowdec schematic
 mismatch (``twl``, the wordline at half supply after clk) and, where it was taken, the access
 bench's register margin with two mismatch samples:
 
-==================================================  =============  ===============  ==========================
-change                                              bitline at     wordline at ss   register margin
-                                                    flip (mV)
-==================================================  =============  ===============  ==========================
-none: 2.4/1.5 um NAND and 6/12 um inverter on       42.19; 50.85   1.63 ns          met, registers against
-each select, opened by ``wl_en``                    and 51.16 with                  ``wl_en``
-                                                    mismatch
-selects from a second NOR of ``rep_n`` and          41.39          1.64 ns          not run
-``go_n``, wordline path unloaded
-selects from ``wle_p``, two stages ahead of         36.5; 40.2     1.80 ns          0.088 ns at fs, missed
-``wl_en``, on its minimum NOR                       and 41.1 with                   (``wr0``, ``wr1`` against
-                                                    mismatch                        ``wle_p``)
-the same with the ``wle_p`` NOR doubled             38.02          1.70 ns          0.0999 ns at
-                                                                                    ``ff_cold_high``, missed
-select drivers doubled (4.8/3 um NAND, 12/24 um     34.45          1.66 ns          see below
-inverter), opened by ``wl_en``
-the same with the ``wr0`` and ``wr1`` NORs          41.54 and      1.66 ns          0.153 ns and more, met
-doubled (kept)                                      42.46 with
-                                                    mismatch
-==================================================  =============  ===============  ==========================
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - bitline at flip (mV)
+     - wordline at ss
+     - register margin
+   * - none: 2.4/1.5 um NAND and 6/12 um inverter on each select, opened by ``wl_en``
+     - 42.19; 50.85 and 51.16 with mismatch
+     - 1.63 ns
+     - met, registers against ``wl_en``
+   * - selects from a second NOR of ``rep_n`` and ``go_n``, wordline path unloaded
+     - 41.39
+     - 1.64 ns
+     - not run
+   * - selects from ``wle_p``, two stages ahead of ``wl_en``, on its minimum NOR
+     - 36.5; 40.2 and 41.1 with mismatch
+     - 1.80 ns
+     - 0.088 ns at fs, missed (``wr0``, ``wr1`` against ``wle_p``)
+   * - the same with the ``wle_p`` NOR doubled
+     - 38.02
+     - 1.70 ns
+     - 0.0999 ns at ``ff_cold_high``, missed
+   * - select drivers doubled (4.8/3 um NAND, 12/24 um inverter), opened by ``wl_en``
+     - 34.45
+     - 1.66 ns
+     - see below
+   * - the same with the ``wr0`` and ``wr1`` NORs doubled (kept)
+     - 41.54 and 42.46 with mismatch
+     - 1.66 ns
+     - 0.153 ns and more, met
 
 The access bench at ``ff_rc_high`` without mismatch, on copies of the deck that wrote the nodes
 out, gives the select and the wordline at a write edge (after clk crosses half the supply):
