@@ -65,6 +65,98 @@ net                            run                                              
 ``wd``, ``sa``, ``sab``        slice lower edge to iobit top edge                  about 1
 =============================  ==================================================  ===========
 
+Drawn blocks
+------------
+
+Every block is now drawn and signed off in a configuration of its own, with a note each (design
+notes, Row decoder layout, Control block layout, Data bit layout and Power switch layout). Their
+outlines and the places the floorplan gives them are below, in macro coordinates.
+
+===================  ================  ==============================================
+block                size (um)         lower left corner in the macro (um)
+===================  ================  ==============================================
+slice array          118.72 x 65.53    (0, -33.53)
+rowdec               13.89 x 36.75     (-13.89, 0.05), right edge on x = 0
+ctrl                 64.60 x 45.30     (-64.60, -45.30), drawn in macro coordinates
+iobit array          118.72 x 16.66    (0, -51.19), 1 um under the slices
+pswitch              24.00 x 65.53     (118.72, -33.53)
+===================  ================  ==============================================
+
+The blocks span x = -64.60 to 142.72 and y = -51.19 to 36.80, about 207 x 88 um. Two gaps
+must still open when the macro is assembled. ctrl's top edge lies 0.15 um under rowdec's lower
+edge, where ``ra1`` to ``ra3`` must run across to the decoder's lanes, and its right edge
+0.135 um from the slices, where its outputs must climb to the lines of the periphery. Moving
+ctrl down and to the left by about 3 um each gives both channels. The drawn ports set the runs
+between blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - run between the drawn ports
+     - length (um)
+   * - ``wl_en``
+     - ctrl's top edge at x = -28.1, over rowdec to its port at x = -8.65 on the header's top edge
+     - about 57
+   * - ``ra1`` to ``ra3``
+     - ctrl's top edge to the decoder's lanes at its lower edge
+     - 20 to 45
+   * - ``pre_n``
+     - ctrl's right edge at y = -44.9 up to the slice line at -3.68
+     - about 42
+   * - ``rsel_n0/1``
+     - y = -18.8 and -16.9 up to -4.76 and -4.26
+     - 13 to 14
+   * - ``wsel0/1``
+     - y = -33.3 and -34.6 up to -15.5 and -16.0
+     - 18 to 19
+   * - ``wen``, ``sae``
+     - y = -34.0 and -29.6 up to -28.7 and -24.0, ``sae`` also down to the iobits' line at -43.3
+     - 5 to 14
+   * - ``dclk``
+     - y = -44.3 to the iobits' line at -37.2
+     - about 7
+   * - ``wd``, ``sa``, ``sab``
+     - slice lower edge to iobit top edge, straight down
+     - about 1
+
+Until the macro is assembled and extracted, the loads file keeps its estimates for these nets
+(10 fF on ``wl_en`` and the registered address, 5 fF on the control lines, 3 fF on ``wd``,
+``sa`` and ``sab``). At the 0.2 fF per um that rowdec's extraction gives its ``en_n`` lane, the
+longest runs (``wl_en``, ``pre_n``) would carry 8 to 11 fF, within a few fF of those estimates
+and small beside the gates they drive.
+
+Drawn blocks in the whole-macro runs
+------------------------------------
+
+rowdec, iobit and pswitch are simulated from their extraction in every bench that holds them.
+Inside the decks, the loads file lost the wordline stubs that rowdec now draws, and the estimated
+n-well of the logic (760 um2) gave way to the wells measured on each drawn block. Before and
+after figures at one corner each:
+
+=========================================  =========================  =========================
+figure                                     schematic blocks           rowdec, iobit and pswitch
+                                                                      extracted
+=========================================  =========================  =========================
+pattern at tt, 1.5 V: errors               0                          0
+pattern: smallest read split (mV)          1416.9                     1417.2
+pattern: peak supply current (mA)          3.75                       4.01
+pattern: charge per read, write (pC)       4.95, 5.00                 5.68, 5.52
+access at ss, 1.5 V: clk to dout (ns)      4.171                      4.389
+access: clk to wordline, to sae (ns)       1.652, 3.197               1.847, 3.220 (iobit run)
+wake at tt: clocks, errors                 4, 0                       4, 0
+wake: vddp settled (ns)                    6.88                       7.86
+standby at tt (nA)                         7.74                       6.58
+=========================================  =========================  =========================
+
+The schematic column is the clean-clone sign-off of 3f8ed54. The extracted column comes from
+``signoff sim signoff/basram.toml BENCH --corner C`` on the circuits of this revision before the
+n-well loads were replaced (the access timings in the last row are from the run with rowdec and
+iobit extracted). The wordline rises 0.2 ns later at ss, the drawn decoder's own wiring (design
+notes, Row decoder layout), and the access grows by 0.22 ns, mostly the iobit's wiring between
+``sae`` and ``dout``. The drawn power switch carries the junction areas of its fingers in place
+of the schematic's, so the leakage behind standby moves.
+
 Column slice
 ------------
 
