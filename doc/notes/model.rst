@@ -209,7 +209,8 @@ twice. In the clean-clone sign-off of 3f8ed54 it failed model_access at every co
 of 23.1 % to 30.9 % (tt) (16b0c82: 24.2 to 31.0 %).
 
 ``tests/faults/clamp_gate.patch`` puts the clamp's gate on its source, so the clamp never conducts
-as a diode. It fails hold_snm at ff and, through the model's data-loss supply, model_loss_supply.
+as a diode. Since the power switch's extraction is simulated, the patch edits the drawing as well
+as the schematic, and the fault rebuilds the layout before its runs. It fails hold_snm at ff and, through the model's data-loss supply, model_loss_supply.
 With the law fitted down to 0.4 V the bench printed a loss supply of 1.632 and 1.651 V at ff and
 0.953 and 0.971 V at fs, and at tt, ss and sf the words were lost already at 1.95 V, the top of the
 range, which the bench prints as 1.95 V with ``loss_at_start = 1`` (the fault's runs in the

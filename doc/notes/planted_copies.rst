@@ -13,8 +13,9 @@ the ``name = number`` lines that each deck and its post script print in the run 
 target exits 0 only when every expected figure is found and holds. A missing figure fails the
 target.
 
-The benches hold the drawn slice extracted with capacitance and the schematics of pswitch, ctrl,
-rowdec and iobit, as the last line of every ``signoff sim`` run states.
+The runs below held the drawn slice extracted with capacitance and the schematics of pswitch,
+ctrl, rowdec and iobit, as the last line of every ``signoff sim`` run stated. The benches now hold
+the extractions of rowdec, iobit and pswitch as well.
 
 Decoder with a3 tied low
 ------------------------
@@ -41,6 +42,14 @@ The target exited 0, first on c2fbd91's circuits with the wordline measures belo
 the circuits of 3f8ed54 with the same figures (about 15 minutes of wall time for the two runs side
 by side). The target fails when ``signoff sim`` gives
 no figure for a run, so both counts are figures that signoff accepts.
+
+The patch edits the decoder's schematic only. Since the drawn decoder's extraction replaced its
+schematic in the benches, the copy no longer reaches the circuit that is simulated, and the
+target would read 0 errors in both benches; it was not run on this revision, and it stands on
+the open list. A bridge on metal4 from the a3 lane to the vss lane in the drawing was tried in a
+copy, but it ties the a3 port to vss, which the patched schematic leaves open, so the copy fails
+LVS and gives no netlist to simulate. The drawn counterpart has to move the a3 gates of rows 4
+to 7 and of the complement inverter onto the vss lane.
 
 Both decks measure the bitline levels at the instant the wordline of each access rises. They
 used to take the wordline of the addressed row, so in this copy, where rows 4 to 7 never rise,
