@@ -113,13 +113,15 @@ build/layout/basram_%.gds: layout/basram_%.tcl layout/basram_lib.tcl
 
 build/layout/basram_ctrl.gds: layout/basram_cells.tcl
 
-build/layout/basram_iobitarray.gds: layout/basram_iobitarray.tcl build/layout/basram_iobit.gds
+# the 16 slices and the 16 iobits, each abutted as the macro places them
+build/layout/basram_slicearray.gds: layout/basram_array.tcl build/layout/basram_colslice.gds
 	rm -f $@
-	LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	LAYOUT_CELL=basram_colslice LAYOUT_SOURCE=build/layout/basram_colslice.gds LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	test -s $@
 
-build/layout/basram_slicearray.gds: layout/basram_slicearray.tcl build/layout/basram_colslice.gds
-	LAYOUT_SLICE=build/layout/basram_colslice.gds LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+build/layout/basram_iobitarray.gds: layout/basram_array.tcl build/layout/basram_iobit.gds
+	rm -f $@
+	LAYOUT_CELL=basram_iobit LAYOUT_SOURCE=build/layout/basram_iobit.gds LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	test -s $@
 
 clean:

@@ -106,14 +106,9 @@ Abutment
 
 Diffusions keep at least 0.455 um from the side edges and taps 0.395 um, so the implants of
 abutting cells stay apart. The configuration includes ``basram_iobitarray``, 16 iobits abutted
-at 7.42 um (``layout/basram_iobitarray.tcl``, ``spice/basram_iobitarray.spice``), which passes
-both DRC decks and LVS. Its script reads ``build/layout/basram_iobit.gds`` and is run after the
-iobit as
-
-.. code-block:: sh
-
-   LAYOUT_OUT=build/layout/basram_iobitarray.gds magic -dnull -noconsole \
-       -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/basram_iobitarray.tcl </dev/null
+at 7.42 um (``spice/basram_iobitarray.spice``), which passes both DRC decks and LVS. It is
+drawn by ``layout/basram_array.tcl``, the script that also abuts the 16 slices, which reads
+``build/layout/basram_iobit.gds``, and ``make layout`` runs it after the iobit.
 
 Verification
 ------------

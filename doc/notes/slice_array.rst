@@ -5,8 +5,9 @@ Design
 ------
 
 The cell ``basram_slicearray`` holds the 16 column slices of the macro side by side, as the
-macro places them. It is drawn in Magic by ``layout/basram_slicearray.tcl`` and written to
-``build/layout/basram_slicearray.gds``, after the slice's own GDS, by ``make layout``.
+macro places them. It is drawn in Magic by ``layout/basram_array.tcl``, the script that also
+abuts the 16 iobits, and written to ``build/layout/basram_slicearray.gds``, after the slice's own
+GDS, by ``make layout``.
 
 The script reads ``build/layout/basram_colslice.gds`` as read-only and places 16 instances of
 ``basram_colslice`` at a pitch equal to the slice's width, 7.42 um, none of them mirrored. Bit 0
