@@ -33,6 +33,7 @@ generate: setup
 	$(PYTHON) scripts/sense_amps.py
 	$(PYTHON) scripts/wpath_deck.py
 	$(PYTHON) scripts/gen_retention.py
+	$(PYTHON) scripts/gen_macro_bench.py
 
 check-generated: setup
 	rm -rf build/generated && mkdir -p build/generated
@@ -56,6 +57,8 @@ check-generated: setup
 	cmp benches/standby.sp build/generated/standby.sp
 	cmp benches/wake.sp build/generated/wake.sp
 	cmp benches/entry.sp build/generated/entry.sp
+	$(PYTHON) scripts/gen_macro_bench.py build/generated/macro.sp
+	cmp benches/macro.sp build/generated/macro.sp
 
 # the sequencer, compiled for d_cosim in the standby, wake and entry benches
 cosim: build/rtl/basram_seq.vvp
@@ -101,8 +104,8 @@ bench: setup cosim layout
 vmin: setup
 	$(PYTHON) scripts/vmin.py
 
-# the drawn blocks, and the 16 slices abutted as the macro places them
-layout: $(addprefix build/layout/basram_,$(addsuffix .gds,colslice slicearray rowdec ctrl iobit iobitarray pswitch))
+# the drawn blocks, the 16 slices abutted as the macro places them, and the macro
+layout: $(addprefix build/layout/basram_,$(addsuffix .gds,colslice slicearray rowdec ctrl iobit iobitarray pswitch)) build/layout/basram.gds
 
 # magic exits 0 after an error in its script, so a stale GDS is removed first and the new one required
 build/layout/basram_%.gds: layout/basram_%.tcl layout/basram_lib.tcl
@@ -123,6 +126,13 @@ build/layout/basram_iobitarray.gds: layout/basram_array.tcl build/layout/basram_
 	rm -f $@
 	LAYOUT_CELL=basram_iobit LAYOUT_SOURCE=build/layout/basram_iobit.gds LAYOUT_OUT=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
 	test -s $@
+
+# the macro from the blocks' gds files, with its lef abstract
+build/layout/basram.gds build/layout/basram.lef &: layout/basram.tcl layout/basram_lib.tcl $(addprefix build/layout/basram_,$(addsuffix .gds,slicearray iobitarray rowdec ctrl pswitch))
+	rm -f build/layout/basram.gds build/layout/basram.lef
+	LAYOUT_OUT=build/layout/basram.gds LAYOUT_LEF=build/layout/basram.lef magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	test -s build/layout/basram.gds
+	test -s build/layout/basram.lef
 
 clean:
 	rm -rf build

@@ -507,14 +507,13 @@ The macro uses the cell of ratio 1.5 (cr1.5), whose Vmin against the specificati
 Layout
 ------
 
-.. image:: colslice_layout.png
-   :alt: the drawn column slice, turned a quarter
+.. image:: macro_layout.png
+   :alt: the assembled macro, ctrl on the left, the bit array and the slices in the middle, the data bits under them and the power switch on the right
 
-Every block is drawn in Magic from the kit's device generators. The 16 slices abut side by side
-into the array cell ``basram_slicearray``, and the 16 data bits into ``basram_iobitarray`` under
-them at the same 7.42 um pitch. The row decoder sits left of the array rows at the bitcell's row
-pitch, ctrl left of the periphery and the data bits, and the power switch right of the array
-(design notes, Layout).
+The macro is assembled from its drawn blocks: the 16 column slices abutted side by side, the 16
+data bits under them at the same 7.42 um pitch, the row decoder left of the array rows at the
+bitcell's row pitch, ctrl left of the periphery and the data bits, and the power switch right of
+the array, joined by straight metal runs (design notes, Layout and Macro layout).
 
 ========================  ================  ===========
 cell                      size (um)         area (um2)
@@ -527,21 +526,41 @@ cell                      size (um)         area (um2)
 ``basram_iobit``          7.42 x 16.66      123.6
 ``basram_iobitarray``     118.72 x 16.66    1977.9
 ``basram_pswitch``        24.00 x 65.53     1572.7
+``basram``                216.12 x 91.19    19708
 ========================  ================  ===========
 
-The areas are the ``signoff run`` figures of each block's configuration at this revision, which
-also passed DRC in the kit's KLayout deck and Magic's full rules and LVS against each block's
-schematic. The blocks add up to 14,739 um2 for 256 bits, about 17,400 bits per mm2. The
-macro is not assembled yet, so it has no GDS, abstract or measured outline. Placed as the
-floorplan plans them, the blocks would span about 207 x 88 um (about 14,000 bits per mm2),
-against about 43,000 bits per mm2 for the kit's OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8
-(8,192 bits in 479.78 x 397.5 um in its LEF).
+The block areas are the ``signoff run`` figures of each block's configuration at this revision,
+which also passed DRC in the kit's KLayout deck and Magic's full rules and LVS against each
+block's schematic. The macro's area is its outline, and its configuration passed DRC, LVS
+against the devices-only top netlist (3,492 devices) and the check of its abstract
+``build/layout/basram.lef``. The 256 bits come to about 13,000 bits per mm2, against about
+43,000 bits per mm2 for the kit's OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8 (8,192 bits in
+479.78 x 397.5 um in its LEF), whose dual-port foundry cell and 32 times more bits spread its
+periphery thinner.
+
+Every pin ends on the macro's lower edge, y = -51.19 um, with the origin at the lower left
+corner of the bit array. The supplies are vertical straps on the right.
+
+=========================  ======  ==============================================
+pin                        layer   place (um)
+=========================  ======  ==============================================
+``clk``, ``ce``, ``we``    metal4  x = -56.2, -60.4, -57.6
+``a0`` to ``a3``           metal4  x = -55.5, -52.7, -50.6, -47.8
+``ready``                  metal4  x = -46.4
+``din0`` to ``din15``      metal3  x = 1.87 + 7.42 i for bit i
+``dout0`` to ``dout15``    metal2  x = 4.34 + 7.42 i for bit i
+``iso_n``                  metal4  x = -2.05
+``periph_on``              metal2  x = 120.72
+``array_on``               metal2  x = 129.12
+``vdd``                    metal3  strap x = 139.72 to 142.72, y = -51.19 to 40.00
+``vss``                    metal3  strap x = 143.72 to 146.72, y = -51.19 to 32.00
+=========================  ======  ==============================================
 
 The extractions of the slice, the row decoder, the data bits and the power switch are simulated
-in every bench that holds them. ctrl's extraction is not, because its timing chains run about
-1.4 times slower on the drawn wiring than on the schematic (clk to sae at ss 4.26 against
-3.10 ns on the block alone), so the figures of this sheet hold ctrl's schematic with estimated
-wire loads.
+in every bench of the sign-off that holds them. ctrl's extraction is not, because its timing
+chains run about 1.4 times slower on the drawn wiring than on the schematic (clk to sae at ss
+4.26 against 3.10 ns on the block alone), so the figures of this sheet hold ctrl's schematic with
+the wire loads between blocks taken from the macro's extraction.
 
 
 Real-number model
@@ -654,9 +673,8 @@ corner), the sequencer's bench and reset test (0 failures and 0 unknown outputs)
 (0 violations, worst slack 0.155 ns of hold at the fast corner), and it caught all six planted
 faults. The following items bear on the use of the macro.
 
-* Every block is drawn, but the macro is not assembled, so there is no macro layout, abstract or
-  measured area yet, and the wires between blocks are floorplan estimates. ctrl's extraction is
-  not used in the figures (Layout above).
+* ctrl's extraction is not used in the figures of this sheet, only in the macro's own read-back
+  on its whole extraction (Layout above).
 * Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
 * The crossings of the supply and temperature ranges (the corners' processes at the other ends of
   supply, temperature and the passives) held every limit (design notes, Crossings of the operating

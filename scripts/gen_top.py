@@ -8,12 +8,12 @@ from pathlib import Path
 BITS = 16
 ROWS = 8
 
-# estimated wire loads in fF; the bitlines, rails and the lines that run across the array are in
-# the extracted slice, and the wordlines leave the extracted rowdec at the array's edge, so only
-# the wire between blocks is added here
-CONTROL_FF = 5
-ADDRESS_FF = 10
-LOCAL_FF = 3
+# wire between blocks in fF, from the extraction of the assembled macro less each block extracted
+# alone (design notes, Macro layout); the bitlines, rails and the lines that run across the array
+# and the iobit row are inside the extracted blocks
+BETWEEN_FF = {"wl_en": 6.1, "ra1": 4.0, "ra2": 7.5, "ra3": 6.8, "pre_n": 8.1, "rsel_n0": 3.8, "rsel_n1": 3.1,
+              "wsel0": 4.4, "wsel1": 4.4, "wen": 2.7, "sae": 3.5, "dclk": 2.3, "iso_n": 11.1}
+LOCAL_FF = 0.3
 PIN_FF = 5
 RAIL_FF = 50
 
@@ -38,7 +38,7 @@ BLOCK_WELLS = (
 # the loads are top-level elements on the macro's nodes: the decks instance the macro as xmac, with
 # every pin on a net of its own name and vss on ground, so an inner net is reached as xmac.<net>
 INSTANCE = "xmac"
-PINS = {"clk", "ce", "we", "a0", "a1", "a2", "a3", "vdd"} | {f"{name}{bit}" for name in ("din", "dout") for bit in range(BITS)}
+PINS = {"clk", "ce", "we", "a0", "a1", "a2", "a3", "iso_n", "vdd"} | {f"{name}{bit}" for name in ("din", "dout") for bit in range(BITS)}
 
 
 def node(net):
@@ -86,8 +86,7 @@ def loads():
     lines += [well(f"well_slices{band}", "vddp", band_well) for band, band_well in enumerate(SLICE_PERIPHERY_WELLS)]
     lines += [well(f"well_{name}", rail, area_perimeter) for name, rail, area_perimeter in BLOCK_WELLS]
     lines += ["", "* control"]
-    lines += [wire(net, ADDRESS_FF) for net in ("ra1", "ra2", "ra3", "wl_en")]
-    lines += [wire(net, CONTROL_FF) for net in ("pre_n", "rsel_n0", "rsel_n1", "wsel0", "wsel1", "wen", "sae", "dclk")]
+    lines += [wire(net, femto) for net, femto in BETWEEN_FF.items()]
     lines += [wire(net, PIN_FF) for net in ("clk", "ce", "we", "a0", "a1", "a2", "a3")]
     for bit in range(BITS):
         lines += ["", f"* bit {bit}"]

@@ -124,9 +124,11 @@ calls `make test`. `signoff/basram.toml` (kind models) holds every row of the sp
 the whole macro and its blocks. Each drawn block has a configuration of kind analog with its DRC,
 LVS, extraction and one row of its own on the extracted block: `signoff/basram_colslice.toml`
 (the slice and the array of 16 slices), `basram_rowdec.toml`, `basram_ctrl.toml`,
-`basram_iobit.toml` (the data bit and the array of 16) and `basram_pswitch.toml`.
+`basram_iobit.toml` (the data bit and the array of 16) and `basram_pswitch.toml`, and
+`signoff/basram_macro.toml` holds the assembled macro's DRC, LVS, extraction and abstract, and two
+words written and read back on its whole extraction at tt.
 
-Other targets: `make layout` draws every block and the two arrays into `build/layout/`,
+Other targets: `make layout` draws every block, the two arrays and the macro with its LEF into `build/layout/`,
 `make bench BENCH=rsnm CORNER=ss` runs one bench at one corner, `make model CORNER=ss` fits the
 real-number model at one corner, checks it against the extracted slice and runs the two data-loss samples, `make march`,
 `make sequencer` runs the sequencer's bench around the model and its reset test in Icarus,
@@ -176,16 +178,18 @@ the full supply when the wordline opens the cell (design notes, Write path again
 
 ## Layout
 
-![column slice](doc/colslice_layout.png)
+![macro layout](doc/macro_layout.png)
 
-Every block is drawn in Magic by a script under `layout/` that places the kit's device
-generators and paints the wiring with the shared procedures of `layout/basram_lib.tcl`. The
-bitcell is drawn once and placed 16 times in the slice, the sense amplifier's input pair and the
-write driver's pull-down pair are common centroids with dummy poly, the row decoder's row cell
-sits at the bitcell's 4.00 um row pitch, the iobit at the slice's 7.42 um pitch, and ctrl is
-laid out from its own schematic by a gate placer and channel router (`layout/basram_cells.tcl`).
-The floorplan, the block outlines and the wires between blocks are in the design notes, Layout,
-and each block has its own note.
+The macro is assembled by `layout/basram.tcl` from the GDS of its drawn blocks, placed as the
+floorplan plans them, with the wires between blocks in straight metal runs and every pin on the
+lower edge (design notes, Macro layout). `make layout` writes `build/layout/basram.gds` and its
+abstract `build/layout/basram.lef`. Every block is drawn in Magic by a script under `layout/`
+that places the kit's device generators and paints the wiring with the shared procedures of
+`layout/basram_lib.tcl`. The bitcell is drawn once and placed 16 times in the slice, the sense
+amplifier's input pair and the write driver's pull-down pair are common centroids with dummy
+poly, the row decoder's row cell sits at the bitcell's 4.00 um row pitch, the iobit at the
+slice's 7.42 um pitch, and ctrl is laid out from its own schematic by a gate placer and channel
+router (`layout/basram_cells.tcl`). Each block has its own design note.
 
 | cell | size (um) | area (um2) | wiring extracted (fF) | devices in LVS |
 |---|---|---|---|---|
@@ -197,10 +201,11 @@ and each block has its own note.
 | basram_iobit | 7.42 x 16.66 | 123.6 | 43.9 | 46 |
 | basram_iobitarray, 16 iobits | 118.72 x 16.66 | 1,977.9 | 690.9 | 736 |
 | basram_pswitch | 24.00 x 65.53 | 1,572.7 | 313.5 | 22 after merging fingers |
+| basram, the macro | 216.12 x 91.19 | 19,708 (outline) | 4,819 | 3,492 |
 
 Areas and wiring are the figures of `signoff run` on each block's configuration
 (`signoff/basram_colslice.toml`, `basram_rowdec.toml`, `basram_ctrl.toml`, `basram_iobit.toml`,
-`basram_pswitch.toml`) at this revision. Each configuration runs DRC in the kit's KLayout deck
+`basram_pswitch.toml`, `basram_macro.toml`) at this revision. Each configuration runs DRC in the kit's KLayout deck
 and Magic's full rules (0 errors in every cell), LVS against the block's schematic (every cell
 matches), capacitance extraction and one short row on the extracted block at tt, ss and ff:
 
@@ -212,14 +217,26 @@ matches), capacitance extraction and one short row on the extracted block at tt,
 | basram_iobit | read, sae to dout | 800 ps | 592 ps | 784 ps |
 | basram_pswitch | retention_rail, vdda in retention | at least 800 mV | 945.6 mV | 945.8 mV |
 
-The drawn blocks add 14,739 um2, so the blocks alone hold about 17,400 bits per mm2. Placed
-as the floorplan plans them, the macro would span about 207 x 88 um (18,250 um2, about 14,000
-bits per mm2), against 8,192 bits in 479.78 x 397.5 um (about 43,000 bits per mm2) for the
-kit's OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8, whose dual-port foundry cell and 32
-times more bits spread its periphery thinner. The macro itself is not assembled yet: there is
-no macro GDS, abstract, macro DRC or LVS, so its size is the floorplan's estimate and the open
-list holds it. The planted layout fault, the sense amplifier's second input row drawn with its
-gates in the first row's order, fails LVS.
+The macro's outline is 216.12 x 91.19 um, 19,708 um2 for 256 bits, about 13,000 bits per mm2
+(the blocks alone cover 14,739 um2). The kit's OpenRAM macro sky130_sram_1kbyte_1rw1r_32x256_8
+holds 8,192 bits in 479.78 x 397.5 um (about 43,000 bits per mm2), with a dual-port foundry cell
+and 32 times more bits to spread its periphery over. The macro's configuration
+(`signoff/basram_macro.toml`) passes DRC in both decks, LVS against the devices-only
+`spice/basram.spice` (3,492 devices, 45 pins) and the LEF check, and reads two words back on
+its whole extraction (the macro bench below). The planted layout fault, the sense amplifier's
+second input row drawn with its gates in the first row's order, fails LVS.
+
+| pin | layer | place on the macro (um, origin at the bit array's lower left corner) |
+|---|---|---|
+| clk, ce, we | metal4 | lower edge y = -51.19, x = -56.2, -60.4, -57.6 |
+| a0 to a3 | metal4 | lower edge, x = -55.5, -52.7, -50.6, -47.8 |
+| ready | metal4 | lower edge, x = -46.4 |
+| din0 to din15 | metal3 | lower edge, x = 1.87 + 7.42 i for bit i |
+| dout0 to dout15 | metal2 | lower edge, x = 4.34 + 7.42 i for bit i |
+| iso_n | metal4 | lower edge, x = -2.05 |
+| periph_on, array_on | metal2 | lower edge, x = 120.72, 129.12 |
+| vdd | metal3 | strap x = 139.72 to 142.72, y = -51.19 to 40.00 |
+| vss | metal3 | strap x = 143.72 to 146.72, y = -51.19 to 32.00 |
 
 The rowdec, iobit and pswitch extractions are simulated in every bench that holds them, as the
 slice's is. ctrl's extraction is not: its chains, sized on schematic loads, run 1.4 times slower
