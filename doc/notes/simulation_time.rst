@@ -182,3 +182,12 @@ whole-macro runs were 302 of the 375 run-minutes of the clean-clone run of 3f8ed
 blocks were projected to add about 25 run-minutes, 4 to 5 minutes of wall time with six runs at
 once, which keeps ``.ci/run`` near 78 minutes on 8 cores. ctrl is drawn but its extraction is
 not yet used in the whole-macro runs (design notes, Control block layout).
+
+The assembled macro's whole extraction, ctrl and the wires between blocks included, was run once
+as the macro bench at tt (``signoff sim signoff/basram_macro.toml macro --corner tt``, four
+clocks in 83 ns, two single-thread runs of the sign-off beside it). It took 867 s of CPU time,
+10.4 s for each ns simulated against 1.38 s for the 4-cycle runs above with the three blocks
+extracted, so about 7.5 times as much. Its netlist holds 17,138 capacitors, most of them
+coupling between nets. At that ratio the 22 whole-macro runs of the sign-off would need some
+2,200 run-minutes, so the whole extraction is held to the macro's own bench at one corner, and
+the whole-macro rows keep the extracted blocks with the wires between them as lumped loads.
