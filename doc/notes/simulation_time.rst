@@ -185,7 +185,7 @@ not yet used in the whole-macro runs (design notes, Control block layout).
 
 The assembled macro's whole extraction, ctrl and the wires between blocks included, was run once
 as the macro bench at tt (``signoff sim signoff/basram_macro.toml macro --corner tt``, four
-clocks in 83 ns, two single-thread runs of the sign-off beside it). It took 867 s of CPU time,
+clocks in 83 ns, with the six simulations of a sign-off run beside it). It took 867 s of CPU time,
 10.4 s for each ns simulated against 1.38 s for the 4-cycle runs above with the three blocks
 extracted, so about 7.5 times as much. Its netlist holds 17,138 capacitors, most of them
 coupling between nets. At that ratio the 22 whole-macro runs of the sign-off would need some
