@@ -556,8 +556,9 @@ pin                        layer   place (um)
 ``vss``                    metal3  strap x = 143.72 to 146.72, y = -51.19 to 32.00
 =========================  ======  ==============================================
 
-The extractions of the slice, the row decoder, the data bits and the power switch are simulated
-in every bench of the sign-off that holds them. ctrl's extraction is not, because its timing
+The extractions of the slice, the row decoder and the data bits are simulated in every bench of
+the sign-off that holds them. The power switch's is not, because the model's retention law fitted
+on it never reaches the data-loss rail at fs (open items below), and ctrl's is not, because its timing
 chains run about 1.4 times slower on the drawn wiring than on the schematic (clk to sae at ss
 4.26 against 3.10 ns on the block alone), so the figures of this sheet hold ctrl's schematic with
 the wire loads between blocks taken from the macro's extraction.
@@ -598,7 +599,7 @@ retention, the loss rail once a written word is held in retention, and the settl
    * - ``CLK_WLEN_*``, ``WLEN_SAE_*`` (each ``SCALE_NS``, ``VT_V``, ``ALPHA``)
      - control deck of the model bench: ctrl (schematic) and the extracted rowdec with the gates of 16 slices and 16 iobits on their outputs, at 1.4, 1.65 and 1.9 V
    * - ``SAE_OUT1_*``, ``SAE_OUT0_*``, ``OUT_DOUT1_*``, ``OUT_DOUT0_*``
-     - read deck of the model bench: the access bench's circuit with the extracted slice, rowdec, iobit and power switch, at 1.4, 1.65 and 1.9 V
+     - read deck of the model bench: the access bench's circuit with the extracted slice, rowdec and iobit, at 1.4, 1.65 and 1.9 V
    * - ``CLAMP_DROP_V``, ``CLAMP_LOG_SLOPE_V``
      - the power switch in retention with the whole array, 0.4 to 1.95 V
    * - ``LOSS_VDDA_V``
@@ -673,8 +674,10 @@ corner), the sequencer's bench and reset test (0 failures and 0 unknown outputs)
 (0 violations, worst slack 0.155 ns of hold at the fast corner), and it caught all six planted
 faults. The following items bear on the use of the macro.
 
-* ctrl's extraction is not used in the figures of this sheet, only in the macro's own read-back
-  on its whole extraction (Layout above).
+* ctrl's and the power switch's extractions are not used in the figures of this sheet, only in
+  the macro's own read-back on its whole extraction (Layout above). With the switch extracted,
+  the model's clamp law at fs never falls to the data-loss rail, so the data-loss supply at fs
+  could not be given.
 * Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
 * The crossings of the supply and temperature ranges (the corners' processes at the other ends of
   supply, temperature and the passives) held every limit (design notes, Crossings of the operating

@@ -129,7 +129,8 @@ and small beside the gates they drive.
 Drawn blocks in the whole-macro runs
 ------------------------------------
 
-rowdec, iobit and pswitch are simulated from their extraction in every bench that holds them.
+rowdec and iobit are simulated from their extraction in every bench that holds them, and pswitch
+was too in the clean-clone run of 1136294 (see below).
 Inside the decks, the loads file lost the wordline stubs that rowdec now draws, and the estimated
 n-well of the logic (760 um2) gave way to the wells measured on each drawn block. Before and
 after figures at one corner each:
@@ -156,6 +157,17 @@ iobit extracted). The wordline rises 0.2 ns later at ss, the drawn decoder's own
 notes, Row decoder layout), and the access grows by 0.22 ns, mostly the iobit's wiring between
 ``sae`` and ``dout``. The drawn power switch carries the junction areas of its fingers in place
 of the schematic's, so the leakage behind standby moves.
+
+In the clean-clone run of 1136294, with the switch's extraction in every bench, 26 of the 28
+rows of ``signoff/basram.toml`` passed, every pattern run read 0 errors and the access at ss was
+4.39 ns. The two data-loss rows of the model gave no value at fs: the clamp law that the model
+fits on the drawn switch between 0.4 and 1.95 V (drop 0.342 V, log slope 0.254 V) has its lowest
+array rail, 0.260 V at a supply of 0.254 V, above the 0.201 V loss rail, so the model bench found
+no loss down to 0 V. The drawn fingers carry smaller junctions than the schematic's estimates,
+which moves the clamp's law. With the switch's schematic the same bench gives a loss supply of
+0.447 and 0.454 V at fs, within 3.1 mV of the rail (``signoff sim signoff/basram.toml model_loss
+--corner fs --samples 2``), so the benches simulate the schematic again until the law is fitted
+down to the loss rail or bounded by the supply, as the open list states.
 
 Column slice
 ------------

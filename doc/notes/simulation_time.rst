@@ -181,7 +181,8 @@ can be measured, and the three blocks together add about 8% to a whole-macro run
 whole-macro runs were 302 of the 375 run-minutes of the clean-clone run of 3f8ed54, so the three
 blocks were projected to add about 25 run-minutes, 4 to 5 minutes of wall time with six runs at
 once, which keeps ``.ci/run`` near 78 minutes on 8 cores. ctrl is drawn but its extraction is
-not yet used in the whole-macro runs (design notes, Control block layout).
+not used in the whole-macro runs, and the power switch's was dropped again after the
+clean-clone run of 1136294 (design notes, Layout, Drawn blocks in the whole-macro runs).
 
 The assembled macro's whole extraction, ctrl and the wires between blocks included, was run once
 as the macro bench at tt (``signoff sim signoff/basram_macro.toml macro --corner tt``, four

@@ -5,8 +5,9 @@ frame-statistics buffer of an image-sensor chip. Every circuit is hand-written S
 nfet_01v8 and pfet_01v8, the sleep and wake sequencer is SystemVerilog, and the bitcell is sized by
 a Monte Carlo sweep of read SNM, write margin and read disturb under the kit's mismatch models.
 The macro runs from 1.5 to 1.95 V and 0 to 70 C on a 50 MHz clock. Every block is drawn in
-Magic from the kit's device generators, and every bench that holds the slice, the row decoder,
-the data bits or the power switch simulates its extraction (ctrl's is not used yet).
+Magic from the kit's device generators and assembled into one macro with its LEF, and every
+bench that holds the slice, the row decoder or the data bits simulates its extraction (ctrl's and
+the power switch's are not used in the benches yet).
 
 The 256 cells are placed as 8 rows of 32 columns. Word w sits on row w[3:1], and its bit b in
 column 2b + w[0], so each output bit has one column slice of two columns, with one sense amplifier
@@ -238,10 +239,13 @@ second input row drawn with its gates in the first row's order, fails LVS.
 | vdd | metal3 | strap x = 139.72 to 142.72, y = -51.19 to 40.00 |
 | vss | metal3 | strap x = 143.72 to 146.72, y = -51.19 to 32.00 |
 
-The rowdec, iobit and pswitch extractions are simulated in every bench that holds them, as the
-slice's is. ctrl's extraction is not: its chains, sized on schematic loads, run 1.4 times slower
-on the drawn wiring (clk to sae 4.26 against 3.10 ns at ss), so the whole-macro rows still run
-its schematic, and both items stand on the open list.
+The rowdec and iobit extractions are simulated in every bench that holds them, as the slice's
+is. ctrl's extraction is not: its chains, sized on schematic loads, run 1.4 times slower on the
+drawn wiring (clk to sae 4.26 against 3.10 ns at ss), so the whole-macro rows still run its
+schematic. The power switch's extraction was simulated in the clean-clone run of 1136294, where
+every row passed except the model's data-loss rows at fs, which gave no value: the clamp law that
+the model fits on the drawn switch never falls to the loss rail at fs. The benches therefore
+simulate the switch's schematic again. All three items stand on the open list.
 
 ## Sequencer
 
