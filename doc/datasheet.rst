@@ -667,12 +667,12 @@ stage laws are fitted between 1.4 and 1.9 V and extrapolate outside that range.
 Open items
 ----------
 
-The clean-clone sign-off of 3f8ed54 ended SIGNOFF PASS for both configurations. It met every
-row, among them the model's access at every corner (1.19 to 2.34 %), the model's loss rail
-(within 3.6 mV of the switch's rail), data-loss supply (0.89 V at most) and wake flag (0 at every
-corner), the sequencer's bench and reset test (0 failures and 0 unknown outputs) and the flow's
-(0 violations, worst slack 0.155 ns of hold at the fast corner), and it caught all six planted
-faults. The following items bear on the use of the macro.
+The figures of this sheet name their runs. Most come from the clean-clone sign-off of 3f8ed54,
+which ended SIGNOFF PASS on the schematics of the row decoder, the data bits and the power switch.
+The clean-clone run of 1136294 held the extractions of the slice, the row decoder, the data bits
+and the power switch: every row passed (access at ss 4.39 ns, every pattern run 0 errors, wake in
+4 clocks at every corner) except the model's two data-loss rows at fs, which gave no value with
+the switch extracted, so the benches simulate the switch's schematic again (README, Results). The following items bear on the use of the macro.
 
 * ctrl's and the power switch's extractions are not used in the figures of this sheet, only in
   the macro's own read-back on its whole extraction (Layout above). With the switch extracted,

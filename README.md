@@ -38,29 +38,35 @@ and one write driver.
 
 ## Results
 
-Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 3f8ed54,
-whose circuits, benches and configurations are those of this revision (table in
-`build/signoff/basram/spec/table.md`), six simulations at once on 8 cores. Both configurations
-ended SIGNOFF PASS, and the six planted faults were caught.
-"Extracted" means the drawn column slice, extracted with capacitance, inside the schematic
-netlists of the other blocks with their estimated wire loads. "Schematic" means schematic
-transistors only. "m-4s" is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run,
-worst of two runs.
+Every figure below is from one whole `signoff run` of `.ci/run` on a clean clone of 1136294
+(table in `build/signoff/basram/spec/table.md`), six simulations at once on 8 cores, unless the
+row says otherwise. In that run the benches held the extractions of the slice, the row decoder,
+the data bits and the power switch, with ctrl's schematic and the wires between blocks taken
+from the macro's extraction. Every row passed except the two data-loss rows of the model at fs,
+which gave no value with the power switch extracted (Layout below), and the planted fault that
+rests on them could not be judged; the other five faults were caught. This revision simulates
+the power switch's schematic again; on it the model and model_loss benches at every corner, the
+hold bench at ff, the wake bench at ss, the standby bench at tt and the access bench at ff were
+run again with `signoff sim` (figures marked "this revision"), and met every row. The other
+benches were not run again on the switch's schematic.
+"Extracted" means the drawn blocks, extracted with capacitance, inside the schematic netlists of
+the blocks not yet drawn into the benches. "Schematic" means schematic transistors only. "m-4s"
+is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run, worst of two runs.
 
 | row | specification's limit | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
 | pattern_typical, errors | 0 | 0 | tt, 1.5 V | extracted | pattern |
 | pattern, errors | 0 | 0 at all ten points | every corner, 1.5 and 1.95 V | extracted | pattern |
-| read access, clk to dout | 8 ns | 4.17 ns | ss, 1.5 V, 0 C | extracted | access |
+| read access, clk to dout | 8 ns | 4.39 ns | ss, 1.5 V, 0 C | extracted | access |
 | read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | schematic | rsnm, 2 samples |
 | read flips | 0 | 0, with a 6 ns read and the bitlines 115 to 127 mV above the rail | every corner | schematic | rsnm |
 | write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | schematic | wm, 2 samples |
-| hold SNM on the retention rail, m-4s | 60 mV | 468.7 mV | ff, 1.95 V, 70 C | schematic | hold, 2 samples |
+| hold SNM on the retention rail, m-4s | 60 mV | 471.2 mV (468.7 mV this revision) | ff, 1.95 V, 70 C | extracted switch (schematic this revision) | hold, 2 samples |
 | wake to first correct read | 6 clocks | 4 clocks, 0 errors | every corner | extracted | wake |
-| standby current | 200 nA | 7.74 nA | tt, 1.8 V, 27 C | extracted | standby |
+| standby current | 200 nA | 6.06 nA (7.74 nA this revision) | tt, 1.8 V, 27 C | extracted | standby |
 | pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | extracted | pattern |
-| hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 154.8 mV | sf | schematic | hold |
-| model_access, real-number model from its stage runs against the extracted slice on read access | 15% | 2.34% (1.19% to 2.34%) | tt, 1.8 V, each corner at its own supply | model against extracted | model |
+| hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 155.7 mV | sf | extracted switch | hold |
+| model_access, real-number model from its stage runs against the extracted blocks on read access | 15% | 2.14% (0.59% to 2.14%); 2.43% (0.87% to 2.43%) this revision | fs; sf this revision; each corner at its own supply | model against extracted | model |
 | logic_bench, failures of the sequencer's bench around the model | 0 | 0 of 5,398 checks | no corner | RTL and model in Icarus | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL and model in Icarus | logic |
 | flow_routing, detailed-route violations of the sequencer | 0 | 0, and 0 in the kit's DRC deck | slow and fast | routed layout | flow |
@@ -72,18 +78,19 @@ Own rows of the design, held in the same run:
 | row | bound | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
 | march, errors (distinct word at every address) | 0 | 0 | tt, 1.5 V | extracted | march |
-| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 100.8 (offset sigma 9.0 mV) | fs, 1.5 V, 70 C | extracted slice, schematic amplifiers for the offset | sense, 2 samples |
+| sense_margin, bitline split over sense amplifier offset sigma | at least 4 | 110.2 | fs, 1.5 V, 70 C | extracted, schematic amplifiers for the offset | sense, 2 samples |
 | write_path_failures | 0 | 0 | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
-| write_path_bitline, bitline at the flip | 50 mV | 27.7 mV | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
-| register_margin, last register output or write column decode to wl_en | at least 0.1 ns | 0.191 ns | ff, 1.5 V, 70 C | extracted | access, 2 samples |
-| latch_split, sense latch nodes at sae | at least 40 mV | 354.7 mV | ss, 1.5 V, 0 C | extracted | access, 2 samples |
+| write_path_bitline, bitline at the flip | 50 mV | 24.1 mV | fs, 1.5 V, 70 C | extracted | wpath, 2 samples |
+| register_margin, last register output or write column decode to wl_en | at least 0.1 ns | 0.195 ns (0.193 ns this revision) | ff, 1.5 V, 70 C | extracted | access, 2 samples |
+| latch_split, sense latch nodes at sae | at least 40 mV | 281.1 mV | fs, 1.5 V, 70 C | extracted | access, 2 samples |
 | entry_write, word written at the entry edge | 0 errors | 0 | ss, 1.5 V, 0 C | extracted | entry |
-| model_wake_rail, the model's flag of a periphery rail not settled when ready rises | 0 | 0 (rail settles in 6.4 to 12.9 ns, ready rises 40 ns after periph_on) | every corner | model, with the rail from the schematic power switch and bit 0's blocks | model |
-| model_loss_rail, power switch at the model's data-loss supply against the loss rail | at most 20 mV | 3.6 mV | sf, sample 2 | schematic | model_loss, 2 samples |
-| model_loss_supply, supply below which the model loses the words in retention | at most 1.5 V | 0.894 V | ss, sample 2 | model, from schematic runs | model_loss, 2 samples |
+| model_wake_rail, the model's flag of a periphery rail not settled when ready rises | 0 | 0 (ready rises 40 ns after periph_on) | every corner | model, with the rail from the schematic power switch and bit 0's blocks | model |
+| model_loss_rail, power switch at the model's data-loss supply against the loss rail | at most 20 mV | no value at fs with the switch extracted; 3.6 mV this revision | sf, sample 2, this revision | schematic switch | model_loss, 2 samples |
+| model_loss_supply, supply below which the model loses the words in retention | at most 1.5 V | no value at fs with the switch extracted; 0.894 V this revision | ss, sample 2, this revision | model, from schematic runs | model_loss, 2 samples |
 | decide, sae to the low latch node (slice configuration) | at most 400 ps | 227.7 ps | ss, 1.5 V, 0 C | extracted | colslice, from `signoff run signoff/basram_colslice.toml` on the same layout |
 
-Further figures printed by the same run:
+Further figures, printed by the clean-clone run of 3f8ed54 on the schematics of the row decoder, the
+data bits and the power switch, and not updated from the later run:
 
 | figure | budget | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
