@@ -328,14 +328,29 @@ cores were busy.
 | logic (command) | 1 | under 0.1 |
 | all | 97 | 375.1 |
 
-| run | 185dc17 | 1b1eeab | 16b0c82 | 3f8ed54 |
-|---|---|---|---|---|
-| spec check of `signoff/basram.toml`, six simulations at once | 5,443 s | 4,582 s | 4,198 s (70 min) | 3,988 s (66 min) |
-| run-minutes of the spec check, summed | 497 | 439 | 407 | 375 |
-| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) | 354 s (5 faults) |
-| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute | under 1 minute |
-| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) | 4,371 s (73 min) |
-| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes | 397 CPU minutes |
+| run | 185dc17 | 1b1eeab | 16b0c82 | 3f8ed54 | 1136294 |
+|---|---|---|---|---|---|
+| spec check of `signoff/basram.toml`, six simulations at once | 5,443 s | 4,582 s | 4,198 s (70 min) | 3,988 s (66 min) | 4,226 s (70 min) |
+| run-minutes of the spec check, summed | 497 | 439 | 407 | 375 | 404 |
+| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) | 354 s (5 faults) | 1,109 s (5 faults) |
+| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute | under 1 minute | under 1 minute |
+| the configurations of rowdec, ctrl, iobit and pswitch, each | | | | | under 1 minute |
+| `signoff/basram_macro.toml`, DRC, LVS, extraction and LEF of the macro, and its bench at tt | | | | | 842 s, of which 806 s the bench |
+| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) | 4,371 s (73 min) | 6,230 s (104 min), failed |
+| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes | 397 CPU minutes | not printed |
+
+The run of 1136294 held the extractions of the row decoder, the data bits and the power switch
+in every bench, and the macro's configuration with its bench on the whole extraction (806 s at
+the end of the run, alone). It failed on the model's data-loss rows at fs, so `make test` stopped
+before printing its CPU time. Its planted faults took 1,109 s, because the clamp fault's hold runs
+on the extracted switch took about 5 minutes each and the fault that rests on the failing row was
+judged as well. For its last 30 minutes (the faults and the block configurations) up to six more
+single-thread runs went beside it (the reruns of this revision on the switch's schematic), so its
+104 minutes are not a measurement on a quiet machine. This revision has no clean-clone run of its
+own. Taking the faults back to the 354 s of 3f8ed54, where the clamp fault ran on the switch's
+schematic as it does now, gives about 92 minutes, over the 85 of the last revision and under the
+100 set for the drawn macro. The spec check's run-minutes grew by 8% over 3f8ed54, as the 4-cycle
+runs projected (design notes, Whole-macro simulation time).
 
 The runs of 185dc17 to 16b0c82 had nothing else on the machine. A repeat of the clean-clone
 `.ci/run` on cdfefdf, on the circuits of 16b0c82, took 4,942 s (spec check 4,462 s, faults 450 s,
@@ -373,9 +388,11 @@ the highest wordline's rise in place of the addressed row's.
 ## Open items
 
 `signoff/pending` lists what is not met, with its best figure and the attempts made: the CI time,
-which stays above the 200 CPU minutes that fit CI's limit on a 2-core machine (the 8-core wall
-time of 73 minutes is within the 85 minutes set for this revision), and the
-macro's layout, since only the column slice and the slice array are drawn. Design notes, one for each failure met along the way,
+which stays above the 200 CPU minutes that fit CI's limit on a 2-core machine; ctrl's own row
+(clk to sae at ss 4.26 ns on its extraction against 3.48 ns) and its extraction, which the
+whole-macro benches do not use yet; the power switch's extraction, with which the model's
+data-loss rows at fs give no value; and the planted a3 decoder copy, which patches only the
+decoder's schematic that the benches no longer simulate. Design notes, one for each failure met along the way,
 are in `doc/notes/`, the review of the plan and of the first cut, with the run that covers each
 finding, is in `doc/design_review.rst`, and the reference manual of the macro is
 `doc/datasheet.rst`.
