@@ -120,8 +120,8 @@ The configuration ``signoff/basram_ctrl.toml`` runs DRC (the PDK's KLayout deck 
 rules), LVS against ``spice/basram_ctrl.spice`` and a capacitance-only extraction, and simulates
 the extracted block in ``benches/ctrl.sp`` at tt, ss and ff. Both DRC decks report no
 violation, LVS matches 326 devices and 22 ports, and the extraction finds 599 fF of wiring.
-``signoff run signoff/basram_ctrl.toml -j 2`` takes 34 s and ends SIGNOFF FAIL, because its one
-row fails at ss (4261 ps against 3478 ps).
+``signoff run signoff/basram_ctrl.toml -j 2`` takes 34 s and ends SIGNOFF OPEN, because its one
+row fails at ss (4261 ps against 3478 ps) and stands on the open list.
 
 The testbench clocks the block alone twice with 100 ps edges, 20 ns apart, with ``ce`` high,
 ``we`` low, the address at 0 and ``ready`` high, and measures the access at the second edge. Each

@@ -160,8 +160,8 @@ deck then runs 20 ns free and prints ``vdda_ret_mv``, the rail at the end. It pr
 instead if the rail moves 1 mV or more over the 20 ns, or if the last cell's low node rises
 above 50 mV.
 
-The row ``retention_rail`` holds ``vdda_ret_mv`` to at least 800 mV. The specification's row
-``hold_snm_0v8`` asks for 60 mV of hold SNM, mean less 4 sigma, on an array rail of 0.8 V at
+The row ``retention_rail`` holds ``vdda_ret_mv`` to at least 800 mV. The specification's stretch
+row ``hold_snm_0v8`` asks for 60 mV of hold SNM, mean less 4 sigma, on an array rail of 0.8 V at
 every corner, so a retention rail above 0.8 V keeps the cells within the margin that row
 holds them to.
 
