@@ -46,9 +46,10 @@ from the macro's extraction. Every row passed except the two data-loss rows of t
 which gave no value with the power switch extracted (Layout below), and the planted fault that
 rests on them could not be judged; the other five faults were caught. This revision simulates
 the power switch's schematic again; on it the model and model_loss benches at every corner, the
-hold bench at ff, the wake bench at ss, the standby bench at tt and the access bench at ff were
-run again with `signoff sim` (figures marked "this revision"), and met every row. The other
-benches were not run again on the switch's schematic.
+hold bench at ff, the wake bench at ss, the standby bench at tt, the access bench at ff, the
+pattern bench at tt and 1.5 V (0 errors), and the wpath and sense benches at fs (24.1 mV and
+110.2, as in the full run) were run again with `signoff sim` (figures marked "this revision"),
+and met every row. The other runs were not repeated on the switch's schematic.
 "Extracted" means the drawn blocks, extracted with capacitance, inside the schematic netlists of
 the blocks not yet drawn into the benches. "Schematic" means schematic transistors only. "m-4s"
 is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run, worst of two runs.
