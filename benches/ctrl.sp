@@ -5,8 +5,10 @@ basram ctrl: clock to sae in a read, on the control block alone
 vvddp vddp 0 {vdd}
 vvss vss 0 0
 
-* clock rising at 2 ns and 22 ns with 100 ps edges, a read of word 0 at both edges
-vclk clk 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
+* clock rising at 2 ns and 22 ns with 100 ps edges through 200 ohm, as in the access bench, a read
+* of word 0 at both edges
+vclk clk_s 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
+rclk clk_s clk 200
 vce ce 0 {vdd}
 vwe we 0 0
 va0 a0 0 0

@@ -8,12 +8,17 @@ vvss vss 0 0
 vbit bit 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* row 0 addressed from the start, not isolated, wl_en high from 1 ns to 4 ns
+* row 0 addressed from the start, not isolated, wl_en high from about 1 ns to 4 ns
 va1 a1 0 0
 va2 a2 0 0
 va3 a3 0 0
 viso_n iso_n 0 {vdd}
-vwl_en wl_en 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
+vwle_b wle_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd})
+rwle_b wle_s wle_b 200
+
+* wl_en from ctrl's 1.5/3 um driver
+xdrive_p wl_en wle_b vddp vddp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_n wl_en wle_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 xdut a1 a2 a3 wl_en iso_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vddp vdd vss basram_rowdec
 

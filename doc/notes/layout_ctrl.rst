@@ -123,10 +123,13 @@ violation, LVS matches 326 devices and 22 ports, and the extraction finds 599 fF
 ``signoff run signoff/basram_ctrl.toml -j 2`` takes 34 s and ends SIGNOFF OPEN, because its one
 row fails at ss (4261 ps against 3478 ps) and stands on the open list.
 
-The testbench clocks the block alone twice with 100 ps edges, 20 ns apart, with ``ce`` high,
+The testbench clocks the block alone twice with 100 ps edges through 200 ohm, as the access bench
+does, 20 ns apart, with ``ce`` high,
 ``we`` low, the address at 0 and ``ready`` high, and measures the access at the second edge. Each
 output carries the gates of 16 slices, 16 iobits or rowdec as one device per kind with the widths
 summed, and the wire capacitance of ``benches/access.sp`` with one more slice's share added.
+The figures are timed from the ``clk`` pin, and the 200 ohm left them unchanged to the
+picosecond at every corner against the earlier deck, which drove ``clk`` without it.
 
 The row ``clk_to_sae`` is the time from ``clk`` to ``sae``, both at half the supply, and its limit
 is 3478 ps. The schematic gives ``sae`` 3095 ps after ``clk`` at ss, and the drawing may spend a

@@ -159,8 +159,9 @@ Both DRC decks find no violation. Netgen finds the two netlists equal, with 148 
 nets on each side, and the extraction finds 173.5 fF of wiring.
 
 The testbench selects row 0, the row farthest from the header, with all three addresses low
-and ``iso_n`` high, and raises ``wl_en`` at 1 ns and lowers it at 4 ns with 100 ps edges.
-``wl0`` is loaded as in the macro by 16 sections, one for each slice. Each section has
+and ``iso_n`` high. ``wl_en`` comes from a copy of ctrl's 1.5/3 um driver, whose input is
+switched through 200 ohm with 100 ps edges, so that it rises at about 1.1 ns and falls at about
+4.1 ns. ``wl0`` is loaded as in the macro by 16 sections, one for each slice. Each section has
 4.03 ohm of metal1 (7.42 um, 0.23 um wide, 0.125 ohm per square), the 2.25 fF that the
 extracted slice (``signoff extract signoff/basram_colslice.toml basram_colslice``) gives
 ``wl0``, and the gates of four access nfets whose source and drain sit at the supply, as on a
@@ -170,20 +171,20 @@ supply. ``fall_ps`` is the same for the falling edges. ``unselected_mv`` is the 
 of ``wl1`` and ``wl7``.
 
 The schematic figures come from ``signoff sim signoff/basram_rowdec.toml rowdec --corner C
---schematic`` and the extracted ones from the sign-off run.
+--schematic`` and the extracted ones from ``signoff run signoff/basram_rowdec.toml``.
 
 ===========  ==========  ================  ================  ================  ================
 corner       supply (V)  rise, schematic   rise, extracted   fall, schematic   fall, extracted
                          (ps)              (ps)              (ps)              (ps)
 ===========  ==========  ================  ================  ================  ================
-tt, 27 C     1.8         294               388               351               503
-ss, 0 C      1.5         512               693               597               916
-ff, 70 C     1.95        230               301               282               391
+tt, 27 C     1.8         285               380               338               491
+ss, 0 C      1.5         504               690               582               902
+ff, 70 C     1.95        222               294               272               381
 ===========  ==========  ================  ================  ================  ================
 
 The unselected wordlines stay below 0.4 mV at every corner on the extracted block.
 
-The row ``wordline`` holds ``rise_ps`` to at most 895 ps. The schematic row rises in 512 ps at
+The row ``wordline`` holds ``rise_ps`` to at most 887 ps. The schematic row rises in 504 ps at
 ss. The access at ss meets its 8 ns with 3.83 ns to spare, and the drawing of this block may
 take a tenth of that, 383 ps. Four blocks and the top level taking the same share leave half of
 the margin.
@@ -191,8 +192,10 @@ the margin.
 Drawn delay
 -----------
 
-The drawing adds 181 ps to the rise at ss, 35% of the schematic's figure. With every wiring
-capacitor taken out of the extracted netlist the ss deck gives 514 ps, so the devices as drawn
+The drawing adds 186 ps to the rise at ss, 37% of the schematic's figure. The shares below were
+taken with an earlier version of the testbench, which drove ``wl_en`` from an ideal source with
+100 ps edges (512 ps on the schematic, 693 ps extracted, 181 ps added). With every wiring
+capacitor taken out of the extracted netlist that deck gave 514 ps, so the devices as drawn
 match the schematic and the whole difference is wire. Taking out the capacitors of one net at
 a time gives each net's share of the 181 ps:
 

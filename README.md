@@ -221,7 +221,7 @@ matches), capacitance extraction and one short row on the extracted block at tt,
 | configuration | row | limit | schematic at ss | extracted at ss |
 |---|---|---|---|---|
 | basram_colslice | decide, sae to the low latch node | 400 ps | 139 ps | 227.7 ps |
-| basram_rowdec | wordline, wl_en to the far end of wl0 | 895 ps | 512 ps | 693 ps |
+| basram_rowdec | wordline, wl_en to the far end of wl0 | 887 ps | 504 ps | 690 ps |
 | basram_ctrl | clk_to_sae, read | 3,478 ps | 3,095 ps | 4,261 ps, open |
 | basram_iobit | read, sae to dout | 800 ps | 592 ps | 784 ps |
 | basram_pswitch | retention_rail, vdda in retention | at least 800 mV | 945.6 mV | 945.8 mV |
