@@ -177,15 +177,6 @@ set plain {}
 proc needs_via {x y} { expr {[format "%.3f %.3f" $x $y] ni $::bare && [needs_metal $x $y]} }
 proc needs_metal {x y} { expr {[format "%.3f %.3f" $x $y] ni $::plain} }
 
-# gate contact that stops at li
-proc gate_li {x edge y l} {
-    set half [expr {max(0.135, $l / 2.0)}]
-    rect poly [expr {$x - $l / 2.0}] $edge [expr {$x + $l / 2.0}] $y
-    rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
-    square pc $x $y 0.085
-    rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-}
-
 # one gate drawn at origin x in a row whose frame gives the levels
 proc draw_gate {plan x0 frame} {
     dict with frame {}

@@ -66,13 +66,18 @@ proc tap {x from y} { pad $x $from $y; via1 $x $y }
 
 # gate contact at level y on a gate whose diffusion edge is at edge
 proc gate {x edge y l} {
+    gate_li $x $edge $y $l
+    square mcon $x $y 0.085
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# the same contact stopping at li
+proc gate_li {x edge y l} {
     set half [expr {max(0.135, $l / 2.0)}]
     rect poly [expr {$x - $l / 2.0}] $edge [expr {$x + $l / 2.0}] $y
     rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
     square pc $x $y 0.085
     rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    square mcon $x $y 0.085
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
 # fingers abutted on shared contacts, from the contact at x, with the gate contact of each
