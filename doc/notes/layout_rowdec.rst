@@ -183,6 +183,11 @@ ff, 70 C     1.95        222               294               272               3
 ===========  ==========  ================  ================  ================  ================
 
 The unselected wordlines stay below 0.4 mV at every corner on the extracted block.
+Plotted from the extracted run at ss, the near and far ends of ``wl0`` lie within a few ps of
+each other, so the wordline wire itself costs little. The wordline falls 0.9 ns after
+``wl_en``, where the schematic takes 0.58 ns, so the drawn decoder holds the wordline open
+about 0.3 ns longer at the end of an access. The driver's ``wl_en`` dips to -0.08 V as it rises
+and overshoots to 1.6 V as it falls, through its own gate to drain coupling.
 
 The row ``wordline`` holds ``rise_ps`` to at most 887 ps. The schematic row rises in 504 ps at
 ss. The access at ss meets its 8 ns with 3.83 ns to spare, and the drawing of this block may
