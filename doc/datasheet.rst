@@ -11,9 +11,9 @@ array rail below vdd. A small synchronous sequencer (``basram_seq``) steps the s
 isolation and the ready signal on entry to and exit from retention.
 
 The macro is a transistor netlist on the kit's ``nfet_01v8`` and ``pfet_01v8``, with hand-written
-blocks under a generated top netlist, and its column slice is also drawn in Magic. The sequencer
-is synthesizable SystemVerilog, and a real-number SystemVerilog model serves the simulations of
-the chip.
+blocks under a generated top netlist, and every block is drawn in Magic and assembled into one
+macro with its LEF (Layout below). The sequencer is synthesizable SystemVerilog, and a
+real-number SystemVerilog model serves the simulations of the chip.
 
 No figure here comes from silicon. Each one names the run that made it and its netlist, in the
 following terms.
@@ -22,7 +22,10 @@ following terms.
 netlist     meaning
 ==========  ====================================================================================
 extracted   the drawn column slice, extracted with capacitance, inside the schematic netlists of
-            the other blocks with their estimated wire loads
+            the row decoder, ctrl, the data bits and the power switch with their estimated wire
+            loads. These schematics stand in for the drawings of the four blocks. ctrl's drawing
+            is slower than its schematic, so the macro as drawn is slower and draws more charge
+            per access than the figures of this sheet.
 schematic   schematic transistors only
 model       the real-number model's equations with the parameters that the model bench fitted
             at the corner
@@ -154,20 +157,23 @@ An access is registered at a rising edge when ``ce`` is high and ``ready`` was h
 selects a write, and ``din`` is written into the addressed word within the same cycle. A read
 sets the ``dout`` latch a clock to dout delay after the edge, and ``dout`` then holds until the
 next read, because the sense enable fires on reads only. Writes and idle cycles leave ``dout``
-unchanged. The wordline pulse lasts 2.5 to 3.8 ns at 1.5 V (``wl_pulse_ns`` of the access runs), a
-precharge pulse follows, and weak keepers hold the bitlines for the rest of the cycle, so no
-precharge gate moves near the next edge.
+unchanged. With ctrl's schematic the wordline pulse lasts 2.5 to 3.8 ns at 1.5 V (``wl_pulse_ns``
+of the access runs), a precharge pulse follows, and weak keepers hold the bitlines for the rest of
+the cycle, so no precharge gate moves near the next edge. ctrl as drawn stretches the pulse. Its
+own bench gives a ``wl_en`` pulse of 5.25 ns at ss on its extraction against 3.62 ns on its
+schematic (design notes, Control block layout), still shorter than the 6 ns read of the rsnm
+runs (Margins).
 
 Setup and hold at the pins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Setup and hold of ``ce``, ``we``, the address and ``din`` are measured between the half-supply
 crossings of ``clk`` and of the input at the pins. ``make pin-timing SWEEP_JOBS=1`` bisects the
-input change time of the pin timing bench (the access bench's circuit, extracted) at every corner
-at 1.5 V, 90 runs of ``signoff sim signoff/basram.toml pin_timing --corner CORNER --at vdd=1.5
---at tin=TIN``, and records the last passing run of each search (design notes, Setup and hold at
-the pins). The table was run again on the circuits of 3f8ed54 (``make pin-timing SWEEP_JOBS=5``)
-and gave the same figures.
+input change time of the pin timing bench (the access bench's circuit, extracted, with ctrl's
+schematic) at every corner at 1.5 V, 90 runs of ``signoff sim signoff/basram.toml pin_timing
+--corner CORNER --at vdd=1.5 --at tin=TIN``, and records the last passing run of each search
+(design notes, Setup and hold at the pins). The table was run again on the circuits of 3f8ed54
+(``make pin-timing SWEEP_JOBS=5``) and gave the same figures.
 
 =======  ========  ==========  =========
 corner   temp (C)  setup (ns)  hold (ns)
@@ -180,9 +186,13 @@ fs       70        0.077       0.078
 =======  ========  ==========  =========
 
 Each figure is that of a passing run, and the run one step closer to the edge failed, so the
-requirement lies within 23 ps (setup) or 16 ps (hold) below it. The inputs must be stable from
-0.15 ns before to 0.08 ns after the ``clk`` crossing at every corner. The benches of the sign-off
-change every input 0.5 ns after the edge. No setup or hold figure was taken at other supplies.
+requirement lies within 23 ps (setup) or 16 ps (hold) below it. With ctrl's schematic the inputs
+must be stable from 0.15 ns before to 0.08 ns after the ``clk`` crossing at every corner. The
+hold of 0.08 ns does not apply to the macro as drawn, where ctrl's drawn wiring slows its clock
+buffers (design notes, Control block layout) and ``din`` must be held longer.
+No setup or hold figure has been measured on the drawn macro. Its one run, the macro bench at tt
+(Clock to dout below), changes every input 0.5 ns after the edge, as the benches of the
+sign-off do. No setup or hold figure was taken at other supplies.
 
 The ``sleep`` input of the sequencer was timed in its own place-and-route run with ``sleep``
 arriving up to 12 ns after the edge. The slow corner left 4.22 ns of setup slack and 0.71 ns of hold
@@ -213,6 +223,17 @@ figure, and the mismatch samples give 4.19 ns. The model column is the slower re
 the model's stage sums with each corner's fitted parameters at 1.5 V, as
 ``scripts/datasheet_plots.py`` prints it from the same run (model).
 
+These figures hold ctrl's schematic. The macro as drawn is slower, because ctrl's drawn timing
+chains are 1.2 to 1.5 times slower than its schematic at tt, ss and ff (design notes, Control
+block layout). The macro bench on the whole extraction, every block drawn and the wires between them
+included, reads the slowest ``dout`` 3.12 ns after ``clk`` at tt, 1.8 V, 27 C (``signoff sim
+signoff/basram_macro.toml macro --corner tt``, extracted layout), where this sheet's access bench
+gives 2.25 ns at the same corner and supply (Access time against supply). No other corner has
+been run on the whole extraction. At ss, 1.5 V, ctrl's own bench puts ``sae`` 1.17 ns later on
+its extraction than on its schematic (4.26 against 3.10 ns). Added to the 4.39 ns of the access
+run at ss in the clean-clone run of 1136294, which held the extractions of the other blocks, it
+gives an estimate of about 5.6 ns, within the specification's 8 ns.
+
 The model bench runs the access circuit once more at the corner's own supply, which none of its
 fit points uses, and compares each read polarity of the model with it.
 
@@ -240,7 +261,9 @@ The supply sweep of the access bench gives clock to dout from 1.3 to 1.95 V at e
 (extracted, nominal devices), each point one run of ``signoff sim signoff/basram.toml access
 --corner CORNER --at vdd=VDD -j 1 --out build/sweeps/access/CORNER-VDD`` from ``make
 sweep-access`` (design notes, Supply sweeps down to 1.3 V). Every read and every stored cell was
-right at every point.
+right at every point. The sweep holds ctrl's schematic, and the macro as drawn is slower, as at
+tt, 1.8 V, where its whole extraction reads 3.12 ns against this table's 2.25 ns (Clock to dout
+above).
 
 ==========  ========  ========  ========  ========  ========
 vdd (V)     tt (ns)   ss (ns)   ff (ns)   sf (ns)   fs (ns)
@@ -257,15 +280,16 @@ vdd (V)     tt (ns)   ss (ns)   ff (ns)   sf (ns)   fs (ns)
 ==========  ========  ========  ========  ========  ========
 
 .. image:: access_model.png
-   :alt: clock to dout against supply, model curves with the extracted runs
+   :alt: clock to dout against supply, model curves with the extracted runs, ctrl's schematic
 
 The curves are the model's access time, the slower read polarity of its stage sums, with each
-corner's parameters from the model runs of the clean-clone sign-off of 3f8ed54 (model). The
-crosses are the access runs of the same sign-off at 1.5 V and the squares the supply sweep above
-(both extracted). The shaded band is the operating range. From 1.4 to 1.95 V the model is within
-2.4 % of every sweep point except sf at 1.95 V, where the sweep reads 1.97 ns against the model's
-2.07 ns (5.3 %). Below 1.4 V it extrapolates the stage laws and stays within 5.9 %, the largest
-difference being at sf, 1.3 V.
+corner's parameters from the model runs of the clean-clone sign-off of 3f8ed54 (model). The crosses
+are the access runs of the same sign-off at 1.5 V and the squares the supply sweep above (both
+extracted). The curves, the crosses and the squares all hold ctrl's schematic, and the macro as
+drawn lies above them. The shaded band is the operating range. From 1.4 to 1.95 V the model is
+within 2.4 % of every sweep point except sf at 1.95 V, where the sweep reads 1.97 ns against the
+model's 2.07 ns (5.3 %). Below 1.4 V it extrapolates the stage laws and stays within 5.9 %, the
+largest difference being at sf, 1.3 V.
 
 The three plots of this sheet are drawn by ``python3 scripts/datasheet_plots.py --spec
 build/signoff/basram/spec --access-sweep TABLE``, where TABLE holds the access sweep's table as
@@ -305,7 +329,10 @@ and the row's supply). The peak is the highest supply current of the run through
 sign-off, and at 1.3 V in the supply sweep (``make sweep-pattern``, extracted, run on the circuits
 before the write select drivers were doubled in 3f8ed54).
 
-The sequencer and its clock tree are not included.
+The sequencer and its clock tree are not included. The figures hold ctrl's schematic. ctrl's
+drawn wiring, 599 fF on the block alone (design notes, Control block layout), adds switched
+capacitance, so the macro as drawn draws more charge per access than this table gives. The
+pattern bench has not been run with ctrl drawn.
 
 
 Retention
@@ -460,8 +487,9 @@ Margins
 Bitcell margins under mismatch at 1.5 V, mean less 4 sigma over 256 cells, the worse of two
 fixed-seed samples, from the rsnm and wm runs of the clean-clone sign-off of 3f8ed54 (schematic).
 The read-disturb runs hold each read for 6 ns with the bitlines 115 to 127 mV above the rail.
-That is longer than the macro's wordline pulse (3.82 ns at most) and higher than any bitline that
-the pattern runs print (26.8 mV at most).
+That is longer than the macro's wordline pulse, 3.82 ns at most with ctrl's schematic and about
+5.3 ns at ss with ctrl as drawn (Access cycle), and higher than any bitline that the pattern runs
+print (26.8 mV at most).
 
 =======  ========  =============  ===================  ===========
 corner   temp (C)  read SNM (mV)  write margin (mV)    read flips
@@ -560,8 +588,10 @@ The extractions of the slice, the row decoder and the data bits are simulated in
 the sign-off that holds them. The power switch's is not, because the model's retention law fitted
 on it never reaches the data-loss rail at fs (open items below), and ctrl's is not, because its timing
 chains run about 1.4 times slower on the drawn wiring than on the schematic (clk to sae at ss
-4.26 against 3.10 ns on the block alone), so the figures of this sheet hold ctrl's schematic with
-the wire loads between blocks taken from the macro's extraction.
+4.26 against 3.10 ns on the block alone). The figures of this sheet, from the sign-off of
+3f8ed54, hold the slice's extraction only (extracted, at the top of this sheet), and those of
+benches that hold ctrl are figures of its schematic. The only run on the macro as drawn is its
+read-back at tt (Clock to dout).
 
 
 Real-number model
@@ -577,7 +607,9 @@ behaviour              equation or rule
 read access            the sum of four stages, clk to ``wl_en``, ``wl_en`` to ``sae``,
                        ``sae`` to the amplifier's output and that output to ``dout``, each
                        :math:`t = K \, V_{DD} / (V_{DD} - V_T)^{\alpha}`; bits of 1 land after
-                       the sum through ``sa_out``, bits of 0 after the sum through ``sa_outb``
+                       the sum through ``sa_out``, bits of 0 after the sum through ``sa_outb``;
+                       fitted on ctrl's schematic, so shorter than the clock to dout of the
+                       macro as drawn
 retention rail         :math:`V_{DDA} = V_{DD} - (D + S \ln V_{DD})` while ``array_on`` is low
 data loss              a written word becomes unknown and ``data_lost`` rises once vdda falls
                        below the loss rail in retention; cleared word by word as each is written
@@ -655,13 +687,14 @@ sign-off of 3f8ed54.
    );
 
 ``vdd``, ``access_ns`` and ``vdda`` are ``real``, ``addr`` is 4 bits and ``din`` and ``dout`` 16.
-``access_ns`` is the slower read polarity. The model gives ``dout`` low while the outputs are
-isolated and unknown after the periphery was off until the first read. A read in flight when the
-periphery turns off never lands. ``vddp_late`` is the model's flag of a wake whose periphery rail
-has not settled when ``ready`` rises; a chip bench that changes the wake timing, or drives the
-model with a clock faster than 50 MHz, should check that it stays low. The model has no bit-level
-timing, no setup or hold check, no read disturb, no write failure and no supply current. Its
-stage laws are fitted between 1.4 and 1.9 V and extrapolate outside that range.
+``access_ns`` is the slower read polarity. Its stage laws are fitted on ctrl's schematic, so it is
+shorter than the clock to dout of the macro as drawn (Clock to dout above). The model gives
+``dout`` low while the outputs are isolated and unknown after the periphery was off until the first
+read. A read in flight when the periphery turns off never lands. ``vddp_late`` is the model's flag
+of a wake whose periphery rail has not settled when ``ready`` rises; a chip bench that changes the
+wake timing, or drives the model with a clock faster than 50 MHz, should check that it stays low.
+The model has no bit-level timing, no setup or hold check, no read disturb, no write failure and no
+supply current. Its stage laws are fitted between 1.4 and 1.9 V and extrapolate outside that range.
 
 
 Open items
@@ -678,7 +711,8 @@ the switch extracted, so the benches simulate the switch's schematic again (READ
   the macro's own read-back on its whole extraction (Layout above). With the switch extracted,
   the model's clamp law at fs never falls to the data-loss rail, so the data-loss supply at fs
   could not be given.
-* Setup and hold at the pins are recorded at 1.5 V only (Setup and hold at the pins above).
+* Setup and hold at the pins are recorded at 1.5 V and with ctrl's schematic only, and no hold
+  figure is given for the macro as drawn (Setup and hold at the pins above).
 * The crossings of the supply and temperature ranges (the corners' processes at the other ends of
   supply, temperature and the passives) held every limit (design notes, Crossings of the operating
   ranges). The write path's bitline at the flip is closest at ff, 70 C, 1.95 V with resistors and

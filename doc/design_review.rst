@@ -5,9 +5,9 @@ The plan was reviewed before any circuit existed, by reading it and working case
 the specification and the kit. A second reading of the plan added three cases (R11 to R13), a
 review of the first cut of the macro added R14 to R21, and a review of the drawn slice, the model
 and the flow added R22 to R27. The plan for the model rebuild and the drawn macro was read before
-that work started, and its findings are P1 to P5. The table keeps each finding with its failing
-case, the fix and the run that covers it. Where the run is not built yet, the item is on the open
-list in ``signoff/pending``.
+that work started, and its findings are P1 to P5. A reading of the datasheet against the drawn
+macro added D1. The table keeps each finding with its failing case, the fix and the run that
+covers it. Where the run is not built yet, the item is on the open list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ list in ``signoff/pending``.
        after the wordline falls.
      - pattern and pattern_typical, every input changing 0.5 ns after each rising edge, and
        ``make pin-timing``, which bisects the input change time at every corner and records setup
-       and hold at the pins (at most 0.147 ns and 0.078 ns at 1.5 V, design notes, Setup and hold
-       at the pins).
+       and hold at the pins (at most 0.147 ns and 0.078 ns at 1.5 V with ctrl's schematic, design
+       notes, Setup and hold at the pins).
    * - R2
      - The wake count ended at the launch of the first read, and an address-order checkerboard read
        lets a refused read or a dead sense enable pass, since isolated dout reads 0000.
@@ -139,8 +139,8 @@ list in ``signoff/pending``.
      - The wordline stays high for the whole high phase of the clock (about 10 ns), while the
        rsnm read pulse is 4 ns, so a cell whose low node creeps can pass rsnm and flip in use.
      - serious
-     - The wordline now ends from the sense timing (R17), 2.5 to 3.7 ns at 1.5 V, and the rsnm read pulse
-       is 6 ns.
+     - The wordline now ends from the sense timing (R17), 2.5 to 3.7 ns at 1.5 V on ctrl's
+       schematic, and the rsnm read pulse is 6 ns.
      - rsnm prints ``read_pulse_ns`` beside the flips, and access prints the macro's
        ``wl_pulse_ns`` at every corner.
    * - R16
@@ -279,3 +279,9 @@ list in ``signoff/pending``.
      - The new benches and faults were measured before they were added, and a fault's rerun is
        kept under about 3 run-minutes a corner.
      - the CPU table in the README.
+   * - D1
+     - Clock to dout, wordline pulse, charge and pin hold of ctrl's schematic stood as the drawn
+       macro's, which is slower and needs a longer hold.
+     - serious
+     - Each figure says that it holds ctrl's schematic.
+     - macro bench at tt, open list.

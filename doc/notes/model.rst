@@ -223,7 +223,9 @@ Limits
 
 The stage laws are fitted between 1.4 and 1.9 V. ff's own supply of 1.95 V and the curve down to
 1.3 V in the datasheet extrapolate them. The control deck's slice loads are the schematic's gate
-widths with the access bench's wire, not the extraction, and the stage table must be printed
-again once rowdec, ctrl and iobit are drawn. The model has no bit-level timing, no read disturb,
-no write failure and no supply current. It gives dout as unknown after the periphery was off until
-the first read, and a read that is in flight when the periphery turns off never lands.
+widths with the access bench's wire, not the extraction. Both decks simulate ctrl's schematic,
+which is faster than its drawing, so ``access_ns`` is shorter than the clock to dout of the macro
+as drawn. The stage laws must be fitted again once ctrl's extraction is in the decks. The model has
+no bit-level timing, no read disturb, no write failure and no supply current. It gives dout as
+unknown after the periphery was off until the first read, and a read that is in flight when the
+periphery turns off never lands.

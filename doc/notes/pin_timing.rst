@@ -61,10 +61,12 @@ sf      0         0.124       0.031      19.8750, 0.0312     0.023, 0.016
 fs      70        0.077       0.078      19.9219, 0.0781     0.023, 0.016
 ======  ========  ==========  =========  ==================  ==================
 
-Each figure is that of a passing run, and the run one resolution step closer to the edge
-failed, so the true requirement lies within one step below the figure. At every corner the
-inputs must therefore be stable from 0.15 ns before to 0.08 ns after the clk crossing. The pin
-crossings differ from the source timing by under 2 ps.
+Each figure is that of a passing run, and the run one resolution step closer to the edge failed, so
+the true requirement lies within one step below the figure. At every corner the inputs must
+therefore be stable from 0.15 ns before to 0.08 ns after the clk crossing, with ctrl's schematic.
+The pin crossings differ from the source timing by under 2 ps. The testbench has not been run with
+ctrl's extraction, whose wiring loads the clock buffers, so these figures do not hold for the macro
+as drawn, where din needs a longer hold.
 
 The runs with a change inside that window failed one to three of the seven checks. Which
 register took the wrong value was not traced. The testbenches of the sign-off change every input

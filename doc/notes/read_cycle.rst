@@ -61,13 +61,14 @@ Wordline pulse and supply current
 ---------------------------------
 
 In the first cut the wordline stayed high for the whole high phase of the clock, about 10 ns, and
-the rsnm bench held its read for only 4 ns. With the stop latch the wordline lasts 2.5 to 3.7 ns
-at 1.5 V, and the rsnm read pulse of 6 ns outlasts it at every corner. A column holds only eight
-cells, so the selected cell still discharges its bitline fully before ``sae``, and the self-timed
-wordline does not cut the precharge charge of a read. The pattern runs print the peak supply
-current and the charge per read and per write access, and the wake runs the peak current in the
-first two clocks. No precharge pulse comes at wake, because ``wl_en`` has not fallen, so the
-keepers charge the bitlines as vddp rises.
+the rsnm bench held its read for only 4 ns. With the stop latch the wordline lasts 2.5 to 3.7 ns at
+1.5 V on ctrl's schematic, and the rsnm read pulse of 6 ns outlasts it at every corner. ctrl's
+extraction stretches its ``wl_en`` pulse at ss to 5.25 ns on its own bench (Control block layout),
+which the 6 ns still outlasts. A column holds only eight cells, so the selected cell still
+discharges its bitline fully before ``sae``, and the self-timed wordline does not cut the precharge
+charge of a read. The pattern runs print the peak supply current and the charge per read and per
+write access, and the wake runs the peak current in the first two clocks. No precharge pulse comes
+at wake, because ``wl_en`` has not fallen, so the keepers charge the bitlines as vddp rises.
 
 Clock to dout rose from 3.80 to 4.15 ns at ss, 1.5 V, against the first cut, with the slice
 extracted and the bench fed through the power switch. That is within the plan's 5 ns budget and

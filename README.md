@@ -58,7 +58,7 @@ is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run, worst of
 |---|---|---|---|---|---|
 | pattern_typical, errors | 0 | 0 | tt, 1.5 V | extracted | pattern |
 | pattern, errors | 0 | 0 at all ten points | every corner, 1.5 and 1.95 V | extracted | pattern |
-| read access, clk to dout | 8 ns | 4.39 ns | ss, 1.5 V, 0 C | extracted | access |
+| read access, clk to dout | 8 ns | 4.39 ns with ctrl's schematic, slower with ctrl drawn (below) | ss, 1.5 V, 0 C | extracted, ctrl's schematic | access |
 | read SNM, m-4s | 45 mV | 124.7 mV | sf, 1.5 V | schematic | rsnm, 2 samples |
 | read flips | 0 | 0, with a 6 ns read and the bitlines 115 to 127 mV above the rail | every corner | schematic | rsnm |
 | write margin, m-4s | 150 mV | 270.2 mV | fs, 1.5 V, 70 C | schematic | wm, 2 samples |
@@ -67,12 +67,21 @@ is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run, worst of
 | standby current | 200 nA | 6.06 nA (7.74 nA this revision) | tt, 1.8 V, 27 C | extracted | standby |
 | pattern at 1.4 V (stretch) | 0 errors | 0 | every corner | extracted | pattern |
 | hold SNM at 0.8 V, m-4s (stretch) | 60 mV | 155.7 mV | sf | extracted switch | hold |
-| model_access, real-number model from its stage runs against the extracted blocks on read access | 15% | 2.14% (0.59% to 2.14%); 2.43% (0.87% to 2.43%) this revision | fs; sf this revision; each corner at its own supply | model against extracted | model |
+| model_access, real-number model from its stage runs against the extracted blocks on read access, ctrl's schematic on both sides | 15% | 2.14% (0.59% to 2.14%); 2.43% (0.87% to 2.43%) this revision | fs; sf this revision; each corner at its own supply | model against extracted | model |
 | logic_bench, failures of the sequencer's bench around the model | 0 | 0 of 5,398 checks | no corner | RTL and model in Icarus | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | no corner | RTL and model in Icarus | logic |
 | flow_routing, detailed-route violations of the sequencer | 0 | 0, and 0 in the kit's DRC deck | slow and fast | routed layout | flow |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 4.216 ns, 0.707 ns | ss_n40C_1v44, 5% derate | routed layout | flow |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 4.861 ns, 0.155 ns | ff_n40C_1v95, 5% derate | routed layout | flow |
+
+The read access and model_access rows hold ctrl's schematic. The macro as drawn is slower, since
+ctrl's drawn timing chains are 1.2 to 1.5 times slower than its schematic at tt, ss and ff. On its
+whole extraction the slowest `dout` comes 3.12 ns after `clk` at tt, 1.8 V (`signoff sim
+signoff/basram_macro.toml macro --corner tt`, extracted layout), where the access bench's supply
+sweep gives 2.25 ns at the same corner and supply. At ss, 1.5 V, the 1.17 ns that ctrl's drawing
+adds to clk to sae on its own bench brings the 4.39 ns above to an estimated 5.6 ns, within the
+specification's 8 ns (datasheet, Clock to dout). The wordline pulse and the charges below, and the
+setup and hold at the pins in the datasheet, also hold ctrl's schematic.
 
 Own rows of the design, held in the same run:
 
@@ -90,8 +99,8 @@ Own rows of the design, held in the same run:
 | model_loss_supply, supply below which the model loses the words in retention | at most 1.5 V | no value at fs with the switch extracted; 0.894 V this revision | ss, sample 2, this revision | model, from schematic runs | model_loss, 2 samples |
 | decide, sae to the low latch node (slice configuration) | at most 400 ps | 227.7 ps | ss, 1.5 V, 0 C | extracted | colslice, from `signoff run signoff/basram_colslice.toml` on the same layout |
 
-Further figures, printed by the clean-clone run of 3f8ed54 on the schematics of the row decoder, the
-data bits and the power switch, and not updated from the later run:
+Further figures, printed by the clean-clone run of 3f8ed54 on the schematics of the row decoder,
+ctrl, the data bits and the power switch, and not updated from the later run:
 
 | figure | budget | worst figure | where | netlist | bench |
 |---|---|---|---|---|---|
@@ -101,7 +110,7 @@ data bits and the power switch, and not updated from the later run:
 | peak supply current while the headers open | 5 mA | 2.76 mA | ff | extracted | wake |
 | peak supply current in the first two clocks after wake | 5 mA | 2.99 mA | ff | extracted | wake |
 | vddp within 2% of vdd after periph_on rises | 30 ns | 12.8 ns | ss | extracted | wake |
-| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.82 ns | ss, 1.5 V | extracted | access |
+| wordline pulse, longest of the access bench | shorter than the rsnm read of 6 ns | 3.82 ns with ctrl's schematic, and ctrl's drawing stretches it (ctrl's own `wl_en` pulse at ss is 5.25 ns on its extraction, 3.62 ns on its schematic) | ss, 1.5 V | extracted | access, and ctrl for the drawn pulse |
 | sae pulse | | 1.32 ns shortest | ff, 1.5 V, sample 2 | extracted | access |
 | retention rail vdda | 0.85 to 1.5 V | 0.944 to 1.484 V | ss to ff | schematic | hold |
 | loss rail on vdda, m-4s hold SNM reaches 0 | | 0.490 V highest | sf, sample 1 | schematic | model_loss |
@@ -177,13 +186,15 @@ sweep recorded in Bitcell Vmin sweep (`doc/vmin.rst`), which gives Vmin 1.35 V a
 the chosen cell ratio of 1.5.
 
 An access lasts from the rising edge until a stop latch in ctrl, set six stages past the sense
-delay chain, ends the wordline about 2.5 to 3.7 ns later at 1.5 V. Precharge is then a pulse of
-eleven stages, and weak keepers hold the bitlines at vddp for the rest of the cycle, so no
-precharge gate moves near the next wordline (design notes, Self-timed read cycle). Precharge is
-also held on while `ready` is low, so the bitlines and the sense nodes are restored after
-power-up and wake. A write drives its bitline low before the wordline rises, because `wen` comes
-from the decoder replica, and `wsel`, which waits for `wl_en`, is driven hard enough to be near
-the full supply when the wordline opens the cell (design notes, Write path against a strong cell).
+delay chain, ends the wordline. The wordline pulse lasts about 2.5 to 3.7 ns at 1.5 V on ctrl's
+schematic, and ctrl as drawn stretches it to about 5.3 ns at ss (design notes, Control block
+layout). Precharge is then a pulse of eleven stages, and weak keepers hold the bitlines at vddp for
+the rest of the cycle, so no precharge gate moves near the next wordline (design notes, Self-timed
+read cycle). Precharge is also held on while `ready` is low, so the bitlines and the sense nodes
+are restored after power-up and wake. A write drives its bitline low before the wordline rises,
+because `wen` comes from the decoder replica, and `wsel`, which waits for `wl_en`, is driven hard
+enough to be near the full supply when the wordline opens the cell (design notes, Write path
+against a strong cell).
 
 ## Layout
 
