@@ -270,9 +270,9 @@ covers it. Where the run is not built yet, the item is on the open list in ``sig
      - The macro's LVS would compare against ideal elements, since the top netlist holds rail
        capacitors, well diodes and wire loads.
      - serious
-     - To be taken by the drawn macro, with a devices-only top netlist for LVS and a separate
-       loads file for the whole-macro decks.
-     - not built yet, on the open list.
+     - ``scripts/gen_top.py`` writes a devices-only top netlist for LVS and a separate loads file
+       for the whole-macro decks.
+     - the macro's LVS in ``signoff/basram_macro.toml`` (3,492 devices).
    * - P5
      - The CI budgets did not add up: the 22 whole-macro runs are 372 of 497 run-minutes.
      - serious
