@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/basram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 # a whole-macro or mismatch run holds about 3 GB, so six at once fit the 24 GB machine
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 BENCH ?= pattern
@@ -86,8 +87,14 @@ test: setup check-generated pytest sequencer signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# the block and macro configurations run one simulation at a time beside the whole-macro sign-off,
+# since after it they added some 25 minutes to CI; their output follows it
 signoff: setup cosim layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
+	( status=0; for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config -j 1 || status=1; done; exit $$status ) \
+		> build/signoff_blocks.log 2>&1 & blocks=$$!; \
+	status=0; $(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	wait $$blocks || status=1; \
+	cat build/signoff_blocks.log; exit $$status
 
 # the main job: checkerboard and its inverse on the whole macro at tt, 1.5 V
 pattern: setup cosim layout
