@@ -4,6 +4,9 @@ PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# malloc on transparent huge pages: a whole-macro run walks about 3 GB of device data, and the
+# pattern deck ran 9% faster with identical printed figures
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 CONFIG := signoff/basram.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
