@@ -192,3 +192,33 @@ extracted, so about 7.5 times as much. Its netlist holds 17,138 capacitors, most
 coupling between nets. At that ratio the 22 whole-macro runs of the sign-off would need some
 2,200 run-minutes, so the whole extraction is held to the macro's own bench at one corner, and
 the whole-macro rows keep the extracted blocks with the wires between them as lumped loads.
+
+CI over its limit on a slower machine
+-------------------------------------
+
+On a clean clone of 6753306, whose circuits are those of 995dc64, on an 8-core AMD EPYC at
+2.45 GHz, the spec check of ``signoff/basram.toml`` took 6,255 s with 543.8 run-minutes in its
+decks (``scripts/run_minutes.py``, command benches not counted), where the run of 1136294 took
+4,226 s with 404. Each run was about 1.45 times slower: a pattern run took
+19 to 24 minutes with six at once, and the macro bench alone took about 19 minutes against 806 s.
+Nothing else ran on the machine (load 6.0 throughout, no steal time). The faults, five
+single-thread sub-runs of which the slowest reruns the model bench at five corners one after
+another, took about 14 minutes, and the block and macro configurations, then run one after the
+other behind it, some 25 more. The whole ``.ci/run`` would have come to about 140 minutes, over
+CI's 120, so it was stopped in the faults.
+
+Two changes were made, neither of which alters a netlist, a deck or a limit.
+
+* The block and macro configurations run as one chain of single-thread runs beside the
+  whole-macro sign-off, a seventh simulation on the 8 cores, and their output is printed after
+  it. The macro bench's time-out went from 30 to 60 minutes for the slowing that the runs beside
+  it cause. The peak is six whole-macro runs and the macro bench, about 21 GB of the 24 GB.
+* Every tool that the Makefile starts runs with ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, so
+  malloc places its arenas on transparent huge pages (the machine's setting is ``madvise``).
+  Three copies of the pattern deck at tt, 1.5 V cut to its first 120 ns and run beside three
+  without it took 143 to 149 s against 153 to 164 s, 9% less, and the 4,958 printed values of
+  each pair were identical.
+
+The clean-clone run of 5ca09e5 on the same machine took 6,299 s: spec check 5,629 s with 517.2
+run-minutes in its decks, faults 634 s, and the macro bench 1,192 s beside the spec check's first
+wave of pattern runs, which it slowed to about 24 minutes each. Every row and every fault passed.

@@ -49,7 +49,11 @@ the power switch's schematic again; on it the model and model_loss benches at ev
 hold bench at ff, the wake bench at ss, the standby bench at tt, the access bench at ff, the
 pattern bench at tt and 1.5 V (0 errors), and the wpath and sense benches at fs (24.1 mV and
 110.2, as in the full run) were run again with `signoff sim` (figures marked "this revision"),
-and met every row. The other runs were not repeated on the switch's schematic.
+and met every row. The clean-clone run of 5ca09e5, on the switch's schematic and this revision's
+circuits, then met all 28 rows and caught all five faults (Simulation time below). Its worst
+figures are those of this revision in the table, except read access (4.45 ns at ss),
+latch_split (284.3 mV) and the 0.8 V hold stretch row (154.8 mV). Its other figures are not
+copied into the tables.
 "Extracted" means the drawn blocks, extracted with capacitance, inside the schematic netlists of
 the blocks not yet drawn into the benches. "Schematic" means schematic transistors only. "m-4s"
 is the mean less 4 sigma over 256 cells of one fixed-seed mismatch run, worst of two runs.
@@ -340,16 +344,29 @@ cores were busy.
 | logic (command) | 1 | under 0.1 |
 | all | 97 | 375.1 |
 
-| run | 185dc17 | 1b1eeab | 16b0c82 | 3f8ed54 | 1136294 |
-|---|---|---|---|---|---|
-| spec check of `signoff/basram.toml`, six simulations at once | 5,443 s | 4,582 s | 4,198 s (70 min) | 3,988 s (66 min) | 4,226 s (70 min) |
-| run-minutes of the spec check, summed | 497 | 439 | 407 | 375 | 404 |
-| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) | 354 s (5 faults) | 1,109 s (5 faults) |
-| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute | under 1 minute | under 1 minute |
-| the configurations of rowdec, ctrl, iobit and pswitch, each | | | | | under 1 minute |
-| `signoff/basram_macro.toml`, DRC, LVS, extraction and LEF of the macro, and its bench at tt | | | | | 842 s, of which 806 s the bench |
-| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) | 4,371 s (73 min) | 6,230 s (104 min), failed |
-| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes | 397 CPU minutes | not printed |
+| run | 185dc17 | 1b1eeab | 16b0c82 | 3f8ed54 | 1136294 | 6753306, slower machine | 5ca09e5, slower machine |
+|---|---|---|---|---|---|---|---|
+| spec check of `signoff/basram.toml`, six simulations at once | 5,443 s | 4,582 s | 4,198 s (70 min) | 3,988 s (66 min) | 4,226 s (70 min) | 6,255 s (104 min) | 5,629 s (94 min) |
+| run-minutes of the spec check, summed | 497 | 439 | 407 | 375 | 404 | 544 | 517 |
+| planted faults of `signoff/basram.toml`, all at once | 576 s (3 faults) | 794 s (5 faults) | 370 s (5 faults) | 354 s (5 faults) | 1,109 s (5 faults) | stopped after about 10 minutes | 634 s (5 faults) |
+| `signoff/basram_colslice.toml`, DRC, LVS and extraction of the slice and the slice array, its row and its fault | under 1 minute | under 1 minute | under 1 minute | under 1 minute | under 1 minute | not reached | under 1 minute, beside the spec check |
+| the configurations of rowdec, ctrl, iobit and pswitch, each | | | | | under 1 minute | not reached | under 1 minute, beside the spec check |
+| `signoff/basram_macro.toml`, DRC, LVS, extraction and LEF of the macro, and its bench at tt | | | | | 842 s, of which 806 s the bench | not reached | bench 1,192 s, beside the spec check |
+| `.ci/run`, whole, wall time | 6,056 s | 5,420 s | 4,599 s (77 min) | 4,371 s (73 min) | 6,230 s (104 min), failed | stopped at about 115 minutes, on course for about 140 | 6,299 s (105 min), exit 0 |
+| `.ci/run`, CPU time of every process it started | 521 CPU minutes | 470 CPU minutes | 430 CPU minutes | 397 CPU minutes | not printed | not printed | 597 CPU minutes |
+
+The last two columns were run on an 8-core AMD EPYC at 2.45 GHz, on which every run took about
+1.45 times as long as on the machine of 1136294 (the macro bench alone 19 minutes against 806 s).
+There the clean-clone run of 6753306, the circuits of 995dc64, ran the block and macro
+configurations after the whole-macro sign-off and was stopped in its faults, on course for about
+140 minutes, over CI's 120. Since 5ca09e5 those configurations run as one chain of
+single-thread runs beside the sign-off, a seventh simulation on the 8 cores, and every tool that
+the Makefile starts allocates on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`),
+which made a pattern deck 9% faster with the same 4,958 printed values (design notes,
+Whole-macro simulation time). The clean-clone run of 5ca09e5 took 105 minutes on the slower
+machine and 597 CPU minutes. Every row of `signoff/basram.toml` passed (28 of 28, the
+model's data-loss rows on the switch's schematic) and so did its five faults, and every
+configuration ended SIGNOFF PASS except ctrl's, which stays OPEN on its own row.
 
 The run of 1136294 held the extractions of the row decoder, the data bits and the power switch
 in every bench, and the macro's configuration with its bench on the whole extraction (806 s at
@@ -358,11 +375,8 @@ before printing its CPU time. Its planted faults took 1,109 s, because the clamp
 on the extracted switch took about 5 minutes each and the fault that rests on the failing row was
 judged as well. For its last 30 minutes (the faults and the block configurations) up to six more
 single-thread runs went beside it (the reruns of this revision on the switch's schematic), so its
-104 minutes are not a measurement on a quiet machine. This revision has no clean-clone run of its
-own. Taking the faults back to the 354 s of 3f8ed54, where the clamp fault ran on the switch's
-schematic as it does now, gives about 92 minutes, over the 85 of the last revision and under the
-100 set for the drawn macro. The spec check's run-minutes grew by 8% over 3f8ed54, as the 4-cycle
-runs projected (design notes, Whole-macro simulation time).
+104 minutes are not a measurement on a quiet machine. The spec check's run-minutes grew by 8%
+over 3f8ed54, as the 4-cycle runs projected (design notes, Whole-macro simulation time).
 
 The runs of 185dc17 to 16b0c82 had nothing else on the machine. A repeat of the clean-clone
 `.ci/run` on cdfefdf, on the circuits of 16b0c82, took 4,942 s (spec check 4,462 s, faults 450 s,
