@@ -203,16 +203,17 @@ decks (``scripts/run_minutes.py``, command benches not counted), where the run o
 19 to 24 minutes with six at once, and the macro bench alone took about 19 minutes against 806 s.
 Nothing else ran on the machine (load 6.0 throughout, no steal time). The faults, five
 single-thread sub-runs of which the slowest reruns the model bench at five corners one after
-another, took about 14 minutes, and the block and macro configurations, then run one after the
-other behind it, some 25 more. The whole ``.ci/run`` would have come to about 140 minutes, over
-CI's 120, so it was stopped in the faults.
+another, were stopped after about 10 minutes (634 s in the later run below), and the block and
+macro configurations, which then ran one after the other behind them, come to some 25 minutes
+on this machine. The whole ``.ci/run`` would have come to about 140 minutes, over CI's 120.
 
 Two changes were made, neither of which alters a netlist, a deck or a limit.
 
 * The block and macro configurations run as one chain of single-thread runs beside the
   whole-macro sign-off, a seventh simulation on the 8 cores, and their output is printed after
   it. The macro bench's time-out went from 30 to 60 minutes for the slowing that the runs beside
-  it cause. The peak is six whole-macro runs and the macro bench, about 21 GB of the 24 GB.
+  it cause. The peak is six whole-macro runs and the macro bench, about 21 GB of the 24 GB by
+their resident sizes (2.9 and 3.1 GB), which was not logged through the run.
 * Every tool that the Makefile starts runs with ``GLIBC_TUNABLES=glibc.malloc.hugetlb=1``, so
   malloc places its arenas on transparent huge pages (the machine's setting is ``madvise``).
   Three copies of the pattern deck at tt, 1.5 V cut to its first 120 ns and run beside three
